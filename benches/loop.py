@@ -1,0 +1,504 @@
+"""Regulator loop bench of ermkick (signoff command bench loop_<range>): the phase margin of the
+amplitude loop (ek_amp + ek_reg, ek_sq loading XI), linearised at the steady state.
+
+Specification, "Definitions", "Phase margin": of the amplitude loop (envelope, peak detector,
+differential pair, amplifier bias, envelope), linearised at the steady state of the range's
+highest-ESR crystal. The project's second review of the plan (case 4) notes that the loop gain
+moves with the crystal (another bias point), so the bench also takes the lowest-ESR crystal of
+the range and prints the smaller of the two margins as pm_deg: the stricter reading.
+
+The loop is broken at IBP, ek_amp's bias input. ek_reg's IBP sinks its current from a bench PMOS
+diode equal to ek_amp's MPD (w=2u l=1u), so it sees the node it sees in the macro; ek_amp's IBP
+is fed by a behavioural sink. With the sink copying ek_reg's current the loop is closed (the
+macro's connection, to within ek_reg's output conductance against a diode); with the sink at a
+fixed value it is open at IBP with both sides at their operating point.
+
+Method, for each crystal (lowest and highest ESR of the range):
+
+1. Steady state. A closed-loop run: HOLD high for the first 3 us (start bias), then free. Two
+   bench aids, both off before the state is taken, shorten a settling that takes 1,000 (10 MHz)
+   to over 5,000 (50 MHz) crystal cycles unaided; neither moves the steady state:
+   - the crystal runs at Q/KQ: the steady state of a high-Q crystal does not depend on how
+     C_m and L_m share its resonance (the motional current at a given gate amplitude is
+     omega*(C_pin + 2*C_0)*V_XI,peak, the loss is R_m), only the envelope's time constant
+     2Q/omega does;
+   - a DC servo on XI (bench behavioural source, on XI's and XO's one-microsecond means) with
+     an adaptive target: it pushes G*(D - d) into XI, D = mean(XO) - mean(XI), and moves its
+     target d towards D + I_servo*R_B, the estimate of the natural offset (with the servo's
+     current I_servo balancing XI's natural current (D - D*)/R_B, D* = D + I_servo*R_B). Its
+     fixed point is I_servo = 0 at the natural offset, whatever R_B's estimate; only the speed
+     depends on it. Unaided, XI's DC follows through ek_amp's rhigh (about 11 MOhm) in 40 to
+     100 us.
+   The state of every node is then taken at a peak of the motional current (where the C_m and
+   L_m voltages carry no AC) and restarts the runs below with the bench crystal's own Q
+   (".ic" on every node, the motional current by the crystal model's im0). The last NWIN cycles
+   give A0 (peak-to-peak at XI), I0 (ek_reg's current), VC0, DET0 and XI's DC.
+2. Envelope and detector path, open loop at IBP: ek_amp's IBP fed by I0*(1 + delta) and by
+   I0*(1 - delta), ek_reg at its operating point on the bench diode, from the steady state. The
+   antisymmetric half of the two runs, (y+ - y-)/2, cancels what is left of the settling drift
+   and the even-order terms. Its late slope gives K_i = dA'/d ln IB (V/s); the node DET's
+   response gives P(s) = DET(s)/ln IB(s): the envelope through the detector, and the direct
+   path by which a bias step moves XO's and XI's DC and, through the detector's coupling
+   capacitor, DET (see looplin.py for the transform of a step response with a ramp tail).
+   Two runs from A0*(1 + eps) and A0*(1 - eps) at I0 give the self-limiting pole
+   p_e = -d A'/dA (1/s). Each pair's mean slope is the other pair's baseline: K_i from the +delta
+   and from the -delta run alone, and p_e from each eps run alone, must agree (printed as
+   mismatches, in %).
+3. Detector alone: ek_reg with an ideal sine at XI (A0, f_ss, XI's steady DC), an amplitude step
+   of +eps_d, then -eps_d: gain DET/A' and its time constant (single pole fitted per cycle).
+4. The rest, DET to the sink current: .ac of ek_reg alone with DET forced by a source on the node
+   xreg.det (ngspice connects a top-level element to a subcircuit's node by its flattened
+   name), at the DC level where the sink current is I0 (found by a DC sweep), IBP on the bench
+   diode. G(s) = I_sink(s)/DET(s), A/V.
+5. Loop gain, negative-feedback convention (L > 0 at DC):
+       L(j w) = - G(j w) * P(j w) / I0,
+   P from the open-loop transient (step 2), G from .ac (step 4). Crossover w_c where |L| = 1,
+   pm = 180 + arg L(j w_c), arg L unwrapped from low frequency; with several crossovers the
+   smallest margin. dc_loop_gain = L(0) = -G(0) * P(0) / I0, P(0) = K_i*H_det/p_e + DC path.
+   The envelope-only product -G * H_det * K_i/(s + p_e) / I0 (H_det the detector's single pole)
+   is printed too (pm_env_deg): the architecture's decomposition without the direct path. So is
+   the margin of the open-loop transient's own sink current (pm_tran_deg: G taken from the
+   transient, with DET's ripple, instead of .ac).
+6. Cross-check, highest-ESR crystal: a closed-loop step of +-STEP_FRAC*I0 extra sink at IBP
+   from the steady state, antisymmetric half. y(t) = -dI_sink(t)/dI_step rises from the direct
+   path's share to L(0)/(1 + L(0)); L predicts it as the step response of L/(1 + L) (looplin).
+   step_model_error_pct is the largest difference over the run, in % of the step.
+   step_overshoot_pct is the measured overshoot of y beyond its last value (0 when monotone);
+   for a loop dominated by one integrator and one further pole, 45 degrees of margin give
+   about 23 % overshoot, 60 degrees about 9 %, 76 degrees and more none; the run lasts
+   STEP_WC/w_c, so a slower overshoot is not seen in it and the model's overshoot over the
+   whole response (step_overshoot_model_pct) stands beside it.
+
+Figures (name = number): pm_deg (the locked row: the smaller of pm_high_esr_deg and
+pm_low_esr_deg), crossover_krad_s and dc_loop_gain (of the crystal that gives pm_deg), and
+for each crystal (suffix _rNN): A0, I0, VC0, K_i, p_e, detector gain and pole, G(0) and its pole,
+crossover, margins, the steady-state checks and the cross-check; run times and steps a second.
+"""
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+import eklib  # noqa: E402
+from eklib import BenchError, emit  # noqa: E402
+import ekx  # noqa: E402
+import looplin  # noqa: E402
+from looplin import LoopError  # noqa: E402
+
+# Pin load to VSS (pad included) of each range, for the motional current at a gate amplitude
+# (crystal bench models, "Initial state"), and the typical steady amplitude it starts from.
+C_PIN = {"10m": 10e-12, "50m": 8e-12}
+VPP_START = 0.36            # V at 1.2 V, scaled with VDD
+# Highest and lowest ESR of each range (specification: 40 and 10 ohm, 30 and 10 ohm).
+ESR = {"10m": (40, 10), "50m": (30, 10)}
+
+# Settling aids (module text, step 1) and timing, per range. Times in seconds.
+SETTLE = {
+    "10m": dict(t_hold=3e-6, t_rel=40e-6, t_end=44e-6, kq=4.0),
+    "50m": dict(t_hold=3e-6, t_rel=25e-6, t_end=28e-6, kq=4.0),
+}
+SERVO_G = 5e-6              # S, servo gain: XI's DC follows in about C_XI/G = 2 us
+SERVO_TAU = 3e-6            # s, the target's time constant
+R_B_EST = 11e6              # ohm, ek_amp's rhigh between XI and XO, typical (speed only)
+NWIN = 30                   # cycles of the steady window at the end of step 1
+
+DELTA = 0.05                # relative bias step, open loop
+EPS = 0.02                  # relative amplitude offset, open loop
+EPS_DET = 0.03              # relative amplitude step at the detector
+STEP_FRAC = 0.03            # closed-loop cross-check: extra sink, fraction of I0
+# run lengths in crystal cycles
+N_OPEN = {"10m": 250, "50m": 400}
+N_DET = {"10m": 60, "50m": 150}      # per segment of the detector run (three segments)
+N_STEP = {"10m": 400, "50m": 600}
+TAIL_FROM = 0.5             # fraction of an open-loop run after which its ramp is fitted
+
+KEEP_RAW = False            # design work only: keep the raw files
+
+# frequency grid of L, rad/s
+W_MIN = 10.0
+
+
+def tran_line(f, tstop, tstart=0.0):
+    tmax = 1.0 / f / 100.0   # at most T/100, trapezoidal (design review R10)
+    return f".tran {tmax:.6g} {tstop:.9g} {tstart:.9g} {tmax:.6g}"
+
+
+class Bench:
+    def __init__(self, rng):
+        self.rng = rng
+        self.c = eklib.corner()
+        self.vdd = self.c["vdd"]
+        self.wd = eklib.workdir(f"loop_{rng}_{self.c['name']}")
+        self.header = eklib.header(self.wd)
+        self.cells = eklib.cells(self.wd, ["ek_amp", "ek_reg", "ek_sq"])
+        self.f_nom = eklib.F_NOM[rng]
+        self.sim_s = 0.0
+        self.points = 0.0
+
+    # ---------------------------------------------------------------- decks
+    def head(self, title):
+        return [title,
+                f".include {self.header}",
+                f".include {self.cells}",
+                f".include {eklib.ROOT / 'benches' / 'xtal.sp'}",
+                f"vdd vdd 0 {self.vdd}",
+                f"vrng rng 0 {self.vdd if self.rng == '50m' else 0}",
+                # IREF into a 0.4 V source from VDD: stands for ek_ring's diode
+                "vir vdd iref 0.4",
+                ".option method=trap reltol=1e-3"]
+
+    def core(self, esr, im0, q_div=1.0, hold="0"):
+        x = eklib.CRYSTALS[(self.rng, esr)]
+        return [
+            f"xx xi xo 0 xtal fs={x['fs']} rm={x['rm']} q={x['q'] / q_div:.9g} im0={im0:.9g} tic=0.1n",
+            "xamp xi xo vdd 0 iba vdd 0 0 rng ek_amp",
+            "vma iba ibn 0",                      # i(vma): ek_amp's bias (out of its IBP)
+            f"xreg vdd 0 xi vdd {hold} rng ibr iref ampok ek_reg",
+            # ek_reg's IBP sinks from a diode equal to ek_amp's MPD
+            "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
+            "vmr ibd ibr 0",                      # i(vmr): ek_reg's sink current
+            "xsq vdd 0 vdd xi clk ek_sq",
+            "cclk clk 0 50f"]                     # CLK drives 50 fF
+
+    def run(self, text, name):
+        t0 = time.time()
+        log = eklib.run(text, name, self.wd)
+        ru = eklib.rusage(log)
+        self.sim_s += time.time() - t0
+        self.points += ru.get("points", 0.0)
+        return log
+
+    # ------------------------------------------------------ 1. steady state
+    def settle(self, esr):
+        s = SETTLE[self.rng]
+        f = self.f_nom
+        vpk = VPP_START * self.vdd / 1.2 / 2
+        im0 = 2 * math.pi * f * (C_PIN[self.rng] + 2 * eklib.C0) * vpk
+        t_rel, t_end = s["t_rel"], s["t_end"]
+        L = self.head(f"ermkick loop {self.rng}: closed-loop settling, {esr} ohm crystal at Q/{s['kq']:g}")
+        L += self.core(esr, im0, q_div=s["kq"], hold="hold")
+        L += [
+            "bamp ibn 0 i = i(vmr)",             # closed loop: ek_amp's sink copies ek_reg's
+            f"vhold hold 0 pwl(0 {self.vdd} {s['t_hold']} {self.vdd} {s['t_hold'] + 10e-9} 0)",
+            # DC servo on XI with an adaptive target (module text): XI's and XO's means
+            "exi sxi 0 xi 0 1", "rfi1 sxi fi1 500k", "cfi1 fi1 0 1p", "rfi2 fi1 fi2 500k", "cfi2 fi2 0 1p",
+            "exo sxo 0 xo 0 1", "rfo1 sxo fo1 500k", "cfo1 fo1 0 1p", "rfo2 fo1 fo2 500k", "cfo2 fo2 0 1p",
+            f"vson son 0 pwl(0 1 {t_rel} 1 {t_rel + 1e-6} 0)",
+            f"bsv 0 xi i = {SERVO_G}*(v(fo2)-v(fi2))*v(son)",
+            ".save all",
+            tran_line(f, t_end, t_end - NWIN / f),
+            ".control", "run", f"write settle_r{esr}.raw", "rusage trantime traniter tranpoints", ".endc", ".end"]
+        self.run("\n".join(L) + "\n", f"settle_r{esr}")
+        raw = self.wd / f"settle_r{esr}.raw"
+        from spicelib import RawRead
+        names = [n for n in RawRead(raw, traces_to_read=None, verbose=False).get_trace_names()
+                 if n.lower() != "time"]
+        rec = ekx.read_raw(raw, names)
+        t = rec.time
+        env = ekx.envelope(t, rec.trace("v(xi)"), freq=f)
+        if len(env) < NWIN // 2:
+            raise BenchError(f"settling run {esr} ohm: only {len(env)} cycles in the window")
+        cm = lambda n: looplin.cycle_means(t, rec.trace(n), env.t0, env.t1)  # noqa: E731
+        op = dict(A0=float(np.mean(env.vpp)), f=float(len(env) / (env.t1[-1] - env.t0[0])),
+                  I0=float(np.mean(cm("i(vmr)"))), VC0=float(np.mean(cm("v(xreg.vc)"))),
+                  DET0=float(np.mean(cm("v(xreg.det)"))), XI0=float(np.mean(cm("v(xi)"))),
+                  XO0=float(np.mean(cm("v(xo)"))))
+        ir = cm("i(vmr)")
+        op["I_drift"] = looplin.line_fit(env.tc, ir)[0] / op["I0"] * (1000 / op["f"])  # per 1,000 cycles
+        op["servo_na"] = float(np.mean(cm("i(bsv)"))) * 1e9 if "i(bsv)" in [n.lower() for n in names] else float("nan")
+        # the state at the last positive peak of the motional current
+        il = rec.trace("i(l.xx.lm)")
+        m = np.nonzero(t >= t[-1] - 1.5 / f)[0]
+        j = int(m[np.argmax(il[m])])
+        if j <= m[0] or j >= t.size - 1:
+            raise BenchError("no motional-current peak inside the last cycle of the settling run")
+        c = np.polyfit(t[j - 1:j + 2] - t[j], il[j - 1:j + 2], 2)
+        if c[0] >= 0:
+            raise BenchError("motional current: no peak at the state's instant")
+        dt = -c[1] / (2 * c[0])
+        ts = t[j] + dt
+        ipk = float(np.polyval(c, dt))
+        skip = {"vdd", "rng", "iref", "hold", "son", "dtn", "xx.m1", "ibr", "ibn"}
+        ics = []
+        for n in names:
+            nl = n.lower()
+            if not (nl.startswith("v(") and nl.endswith(")")):
+                continue
+            node = nl[2:-1]
+            if node.startswith("n.") or node in skip or node.startswith(("sx", "fi", "fo")):
+                continue
+            ics.append(f"v({node})={float(np.interp(ts, t, rec.trace(n))):.10g}")
+        op["ic"] = ics
+        op["ipk"] = ipk
+        if not KEEP_RAW:
+            raw.unlink()             # every node over the window: large, not kept
+        return op
+
+    def restart(self, esr, op, title, name, im0_scale=1.0, sink=None, save="", ncyc=100):
+        """A run from the steady state (step 1's node voltages and motional current)."""
+        f = op["f"]
+        L = self.head(f"ermkick loop {self.rng}: {title}, {esr} ohm crystal")
+        L += self.core(esr, op["ipk"] * im0_scale)
+        L += [sink]
+        # .ic lines, a few nodes each
+        for k in range(0, len(op["ic"]), 6):
+            L.append(".ic " + " ".join(op["ic"][k:k + 6]))
+        L += [f".save v(xi) v(xreg.det) v(xreg.vc) i(vmr) i(vma) {save}",
+              tran_line(f, ncyc / f),
+              ".control", "run", f"write {name}.raw", "rusage trantime traniter tranpoints", ".endc",
+              ".end"]
+        self.run("\n".join(L) + "\n", name)
+        rec = ekx.read_raw(self.wd / f"{name}.raw", ["v(xi)", "v(xreg.det)", "v(xreg.vc)", "i(vmr)", "i(vma)"])
+        t = rec.time
+        env = ekx.envelope(t, rec.trace("v(xi)"), freq=f)
+        out = dict(t=env.tc, A=env.vpp)
+        for key, n in [("det", "v(xreg.det)"), ("vc", "v(xreg.vc)"), ("ireg", "i(vmr)"), ("iamp", "i(vma)")]:
+            out[key] = looplin.cycle_means(t, rec.trace(n), env.t0, env.t1)
+        if not KEEP_RAW:
+            (self.wd / f"{name}.raw").unlink()
+        return out
+
+    # ------------------------------------------------ 3. detector alone
+    def detector(self, esr, op):
+        f = op["f"]
+        T = 1.0 / f
+        n = N_DET[self.rng]
+        t1, t2, t3 = n * T, 2 * n * T, 3 * n * T
+        a = op["A0"] / 2
+        L = self.head(f"ermkick loop {self.rng}: peak detector, ideal sine at XI ({esr} ohm operating point)")
+        L += [
+            # XI: a sine of amplitude a*(1 + eps_d*m(t)) about XI's steady DC; the steps fall on
+            # zero crossings (whole periods), so XI stays continuous
+            f"vam am 0 pwl(0 0 {t1} 0 {t1 + 1e-12} 1 {t2} 1 {t2 + 1e-12} -1)",
+            f"bxi xi 0 v = {op['XI0']:.9g} + {a:.9g}*(1 + {EPS_DET}*v(am))*sin({2 * math.pi * f:.9g}*time)",
+            "xreg vdd 0 xi vdd 0 rng ibr iref ampok ek_reg",
+            "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
+            "vmr ibd ibr 0",
+            ".save v(xi) v(xreg.det)",
+            tran_line(f, t3),
+            ".control", "run", "write det.raw", "rusage trantime traniter tranpoints", ".endc", ".end"]
+        self.run("\n".join(L) + "\n", f"det_r{esr}")
+        rec = ekx.read_raw(self.wd / "det.raw", ["v(xi)", "v(xreg.det)"])
+        t = rec.time
+        t0 = np.arange(0, 3 * n) * T
+        t1c = t0 + T
+        det = looplin.cycle_means(t, rec.trace("v(xreg.det)"), t0, t1c)
+        tc = t0 + T / 2
+        (self.wd / "det.raw").unlink()
+        res = {}
+        dA = EPS_DET * op["A0"]
+        for sign, lo, hi in [(+1, n, 2 * n), (-1, 2 * n, 3 * n)]:
+            seg = slice(lo, hi)
+            base = float(np.mean(det[lo - 5:lo]))
+            y = (det[seg] - base) * sign
+            yi, tau, rms = looplin.fit_first_order(tc[seg], y, t_from=lo * T)
+            # the second step is -2 eps_d
+            res[sign] = (yi / (dA * (1 if sign > 0 else 2)), tau, rms / abs(yi))
+        # settling before the first step: DET's drift over the last 10 cycles of segment 1
+        res["pre_drift"] = float(det[n - 1] - det[n - 10]) / dA
+        return res
+
+    # ------------------------------------------------ 4. the rest by .ac
+    def ac(self, esr, op):
+        base = [f"bxi xi 0 v = {op['XI0']:.9g}",
+                "xreg vdd 0 xi vdd 0 rng ibr iref ampok ek_reg",
+                "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
+                "vmr ibd ibr 0"]
+        lo, hi, step = op["DET0"] - 0.05, op["DET0"] + 0.05, 0.05e-3
+        L = self.head(f"ermkick loop {self.rng}: regulator DC sweep of DET ({esr} ohm operating point)")
+        L += base + [f"vdet xreg.det 0 dc {op['DET0']:.9g}",
+                     ".control", f"dc vdet {lo:.9g} {hi:.9g} {step:.9g}",
+                     "wrdata dcsweep.txt i(vmr)", ".endc", ".end"]
+        self.run("\n".join(L) + "\n", f"acdc_r{esr}")
+        d = np.loadtxt(self.wd / "dcsweep.txt")
+        v, i = d[:, 0], d[:, 1]
+        k = np.nonzero(np.sign(i[:-1] - op["I0"]) != np.sign(i[1:] - op["I0"]))[0]
+        if k.size != 1:
+            raise BenchError(f"DET sweep {lo:.4f} to {hi:.4f} V: sink current crosses I0 "
+                             f"{k.size} times (want once)")
+        k = int(k[0])
+        vs = v[k] + (op["I0"] - i[k]) * (v[k + 1] - v[k]) / (i[k + 1] - i[k])
+        L = self.head(f"ermkick loop {self.rng}: regulator .ac from DET ({esr} ohm operating point)")
+        L += base + [f"vdet xreg.det 0 dc {vs:.9g} ac 1",
+                     ".control", "op", "print i(vmr)", "ac dec 40 0.1 1e9",
+                     "wrdata acsweep.txt real(i(vmr)) imag(i(vmr))", ".endc", ".end"]
+        log = self.run("\n".join(L) + "\n", f"ac_r{esr}")
+        import re
+        m = re.search(r"i\(vmr\)\s*=\s*([-0-9.eE+]+)", log)
+        if not m:
+            raise BenchError("ac run: no operating-point sink current printed")
+        i_op = float(m.group(1))
+        if abs(i_op / op["I0"] - 1) > 0.01:
+            raise BenchError(f"ac run: sink current {i_op:.4g} A at the DET found, not I0 {op['I0']:.4g} A")
+        a = np.loadtxt(self.wd / "acsweep.txt")
+        w = 2 * math.pi * a[:, 0]
+        G = a[:, 1] + 1j * a[:, 3]
+        return dict(w=w, G=G, vdet=vs)
+
+
+def antisym(rp, rm, key):
+    """(y+ - y-)/2 on the + run's cycles, and the two runs' own values there."""
+    ym = np.interp(rp["t"], rm["t"], rm[key])
+    return 0.5 * (rp[key] - ym), rp[key], ym
+
+
+def crystal(b, esr, cross_check):
+    rng = b.rng
+    out = {}
+    op = b.settle(esr)
+    f = op["f"]
+    A0, I0 = op["A0"], op["I0"]
+    n_open = N_OPEN[rng]
+    sink = lambda x: f"bamp ibn 0 i = {I0 * x:.9g}"  # noqa: E731
+    rp = b.restart(esr, op, f"open loop, bias +{DELTA:g}", f"dp_r{esr}", sink=sink(1 + DELTA), ncyc=n_open)
+    rm = b.restart(esr, op, f"open loop, bias -{DELTA:g}", f"dm_r{esr}", sink=sink(1 - DELTA), ncyc=n_open)
+    ep = b.restart(esr, op, f"open loop, amplitude +{EPS:g}", f"ep_r{esr}", im0_scale=1 + EPS, sink=sink(1.0), ncyc=n_open)
+    em = b.restart(esr, op, f"open loop, amplitude -{EPS:g}", f"em_r{esr}", im0_scale=1 - EPS, sink=sink(1.0), ncyc=n_open)
+    t_from = TAIL_FROM * n_open / f
+    # late slopes of the amplitude
+    s = {k: looplin.line_fit(r["t"], r["A"], t_from)[0] for k, r in
+         [("dp", rp), ("dm", rm), ("ep", ep), ("em", em)]}
+    b_eps = 0.5 * (s["ep"] + s["em"])        # baseline (no input) from the eps pair
+    b_del = 0.5 * (s["dp"] + s["dm"])        # baseline from the delta pair
+    # the amplitude offset of the eps runs over the fitted part (it decays slowly)
+    late = ep["t"] >= t_from
+    dA_eps = float(np.mean(antisym(ep, em, "A")[0][late]))
+    p_e = (s["em"] - s["ep"]) / (2 * dA_eps)
+    if not p_e > 0:
+        raise BenchError(f"{esr} ohm: self-limiting pole p_e = {p_e:.4g} 1/s is not positive "
+                         "(the envelope does not limit at fixed bias)")
+    k_plus = (s["dp"] - b_eps) / DELTA
+    k_minus = (b_eps - s["dm"]) / DELTA
+    p_plus = (b_del - s["ep"]) / dA_eps
+    p_minus = (s["em"] - b_del) / dA_eps
+    w = np.geomspace(W_MIN, 2 * math.pi * f / 20, 1500)
+    FA, ia = looplin.step_transfer(rp["t"], antisym(rp, rm, "A")[0], DELTA, p_e, t_from, w)
+    K_i = ia["r"] / DELTA
+    P, ip = looplin.step_transfer(rp["t"], antisym(rp, rm, "det")[0], DELTA, p_e, t_from, w)
+    Pi, ii = looplin.step_transfer(rp["t"], antisym(rp, rm, "ireg")[0], DELTA, p_e, t_from, w)
+    det = b.detector(esr, op)
+    acr = b.ac(esr, op)
+    G = looplin.interp_complex(acr["w"], acr["G"], w)
+    L = -G * P / I0
+    Ltr = -Pi / I0
+    h_det = 0.5 * (det[1][0] + det[-1][0])
+    tau_det = 0.5 * (det[1][1] + det[-1][1])
+    Lenv = -G * (h_det / (1 + 1j * w * tau_det)) * K_i / (1j * w + p_e) / I0
+    res = {}
+    for key, LL in [("", L), ("env", Lenv), ("tran", Ltr)]:
+        mg = looplin.margins(w, LL)
+        if not mg:
+            raise BenchError(f"{esr} ohm: |L{key}| never crosses 1 between {w[0]:.3g} and "
+                             f"{w[-1]:.3g} rad/s (largest {np.abs(LL).max():.3g}): no crossover")
+        res[key] = min(mg, key=lambda x: x[1])
+        res[key + "_n"] = len(mg)
+    wc, pm = res[""]
+    # G's DC value and its pole (where |G| falls to 1/sqrt(2) of its DC value)
+    g0 = acr["G"][0]
+    gm = np.abs(acr["G"])
+    kk = np.nonzero(gm < abs(g0) / math.sqrt(2))[0]
+    g_pole = acr["w"][kk[0]] if kk.size else float("nan")
+    out.update(op=op, pm=pm, wc=wc, L0=float(np.real(L[0])), K_i=K_i, p_e=p_e,
+               k_mis=abs(k_plus - k_minus) / abs(K_i) * 100, p_mis=abs(p_plus - p_minus) / p_e * 100,
+               h_det=h_det, tau_det=tau_det, det=det, g0=float(np.real(g0)), g_pole=g_pole,
+               pm_env=res["env"][1], wc_env=res["env"][0], pm_tran=res["tran"][1], wc_tran=res["tran"][0],
+               n_cross=res["_n"], ia=ia, ip=ip, ii=ii, h_insitu=ip["r"] / ia["r"],
+               b_eps=b_eps, b_del=b_del, vdet_ac=acr["vdet"])
+    if cross_check:
+        n = N_STEP[rng]
+        inj = STEP_FRAC * I0
+        sp = b.restart(esr, op, "closed loop, step +", f"sp_r{esr}",
+                       sink=f"bamp ibn 0 i = i(vmr) + {inj:.9g}", ncyc=n)
+        sm = b.restart(esr, op, "closed loop, step -", f"sm_r{esr}",
+                       sink=f"bamp ibn 0 i = i(vmr) - {inj:.9g}", ncyc=n)
+        y = -antisym(sp, sm, "ireg")[0] / inj
+        wf = np.geomspace(W_MIN, 2 * math.pi * f / 20, 4000)
+        Lf = -looplin.interp_complex(w, G * P, wf) / I0
+        yp = looplin.closed_loop_step(wf, Lf / (1 + Lf), sp["t"])
+        out["step_err"] = float(np.max(np.abs(y - yp))) * 100
+        y_end = float(np.mean(y[-10:]))
+        out["step_os"] = max(0.0, (float(np.max(y)) - y_end) / abs(y_end) * 100)
+        tl = np.geomspace(0.01 / wc, 40 / wc, 400)
+        ylong = looplin.closed_loop_step(wf, Lf / (1 + Lf), tl)
+        yfin = out["L0"] / (1 + out["L0"])
+        out["step_os_model"] = max(0.0, (float(np.max(ylong)) - yfin) / yfin * 100)
+        out["step_wc"] = wc * n / f
+        out["step_y_end"] = y_end
+        out["step_y_pred_end"] = float(yp[-1])
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--range", choices=["10m", "50m"], required=True)
+    a = ap.parse_args()
+    t_start = time.time()
+    b = Bench(a.range)
+    hi, lo = ESR[a.range]
+    res = {}
+    for esr, cc in [(hi, True), (lo, False)]:
+        res[esr] = crystal(b, esr, cc)
+    for esr in (hi, lo):
+        r = res[esr]
+        op = r["op"]
+        sfx = f"_r{esr}"
+        emit("vpp_gate_v" + sfx, op["A0"])
+        emit("f_ss_hz" + sfx, op["f"], "{:.9g}")
+        emit("i0_ua" + sfx, op["I0"] * 1e6)
+        emit("ib_ua" + sfx, op["I0"] * 8e6)
+        emit("vc0_v" + sfx, op["VC0"])
+        emit("det0_v" + sfx, op["DET0"])
+        emit("xi_dc_v" + sfx, op["XI0"])
+        emit("xi_minus_xo_mv" + sfx, (op["XI0"] - op["XO0"]) * 1e3)
+        emit("settle_bias_drift_pct_per_kcyc" + sfx, op["I_drift"] * 100)
+        emit("open_amp_drift_pct_per_kcyc" + sfx, r["b_eps"] / op["A0"] * (1000 / op["f"]) * 100)
+        emit("k_i_v_per_s" + sfx, r["K_i"])
+        emit("k_i_sign_mismatch_pct" + sfx, r["k_mis"])
+        emit("p_e_rad_s" + sfx, r["p_e"])
+        emit("p_e_sign_mismatch_pct" + sfx, r["p_mis"])
+        emit("ramp_fit_rms_uv" + sfx, r["ia"]["rms"] * 1e6)
+        emit("det_fast_drift_uv" + sfx, r["ip"]["e_drift"] * 1e6)
+        emit("det_gain" + sfx, r["h_det"])
+        emit("det_gain_insitu" + sfx, r["h_insitu"])
+        emit("det_pole_krad_s" + sfx, 1e-3 / r["tau_det"])
+        emit("det_sign_mismatch_pct" + sfx, abs(r["det"][1][0] - r["det"][-1][0]) / r["h_det"] * 100)
+        emit("det_settle_pct" + sfx, r["det"]["pre_drift"] * 100)
+        emit("ota_g0_ua_per_v" + sfx, -r["g0"] * 1e6)
+        emit("ota_pole_krad_s" + sfx, r["g_pole"] * 1e-3)
+        emit("ota_det_v" + sfx, r["vdet_ac"])
+        emit("crossover_krad_s" + sfx, r["wc"] * 1e-3)
+        emit("dc_loop_gain" + sfx, r["L0"])
+        emit("n_crossovers" + sfx, r["n_cross"], "{:d}")
+        emit("pm_env_deg" + sfx, r["pm_env"])
+        emit("crossover_env_krad_s" + sfx, r["wc_env"] * 1e-3)
+        emit("pm_tran_deg" + sfx, r["pm_tran"])
+        emit("crossover_tran_krad_s" + sfx, r["wc_tran"] * 1e-3)
+        emit(("pm_high_esr_deg" if esr == hi else "pm_low_esr_deg"), r["pm"])
+        if "step_err" in r:
+            emit("step_overshoot_pct", r["step_os"])
+            emit("step_overshoot_model_pct", r["step_os_model"])
+            emit("step_model_error_pct", r["step_err"])
+            emit("step_window_wc", r["step_wc"])
+            emit("step_final_share", r["step_y_end"])
+            emit("step_final_share_model", r["step_y_pred_end"])
+    worst = min((hi, lo), key=lambda e: res[e]["pm"])
+    emit("pm_deg", res[worst]["pm"])
+    emit("crossover_krad_s", res[worst]["wc"] * 1e-3)
+    emit("dc_loop_gain", res[worst]["L0"])
+    emit("pm_esr_ohm", worst, "{:d}")
+    emit("sim_s", b.sim_s)
+    if b.sim_s > 0:
+        emit("steps_per_s", b.points / b.sim_s)
+    emit("run_s", time.time() - t_start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ekx.EkxError, LoopError) as e:
+        eklib.fail(str(e))

@@ -7,20 +7,21 @@ which is what the loop sees: the envelope and the regulator's slow nodes.
 
 Step response to transfer function (used for the envelope and for the detector node):
 a response y(t) to a step of size u at t = 0 (y(0) = 0), whose late part follows the envelope's
-integrator with its self-limiting pole p,
+integrator with its self-limiting pole p and one slower settling (XI's DC through ek_amp's
+rhigh, seen by the detector through its coupling capacitor),
 
-    y(t) = e(t) + r * g(t),   g(t) = (1 - exp(-p t)) / p   (g = t for p = 0),
+    y(t) = e(t) + m(t),   m(t) = a + r g(t) + c exp(-t/tau),   g(t) = (1 - exp(-p t))/p,
 
-with e(t) a fast part that has settled to e_inf by the end of the record (time T), has the
-transfer function
+with e(t) a fast part that has died out by the end of the record (time T), has the transfer
+function
 
-    H(s) = Y(s) / (u / s) = [ r / (s + p)  +  s * integral_0^T e(t) exp(-s t) dt
-                              + e_inf * exp(-s T) ] / u .
+    H(s) = Y(s) / (u/s) = [ a + r/(s + p) + c s/(s + 1/tau)
+                            + s * integral_0^T e(t) exp(-s t) dt ] / u .
 
-r and e_inf come from a least-squares fit of y = e_inf + r g(t) over the late part of the
-record; e(t) = y(t) - r g(t) is integrated by the trapezoid rule from (0, 0) through the
-per-cycle samples. The fit's residual and the drift of e(t) over the fitted part say whether
-the record was long enough (the bench prints both).
+a, r, c and tau come from a least-squares fit of m(t) over the late part of the record (tau on a
+grid, c = 0 allowed); e(t) = y(t) - m(t) is integrated by the trapezoid rule from t = 0 (where
+e = -m(0)) through the per-cycle samples. The fit's residual and the drift of e(t) over the
+fitted part say whether the record was long enough (the bench prints both).
 """
 from __future__ import annotations
 
@@ -72,28 +73,58 @@ def line_fit(t, y, t_from=None):
     return float(c[0]), float(c[1])
 
 
+def fit_tail_exp(t, y, p, t_from):
+    """Least squares y = a + r g(t) + c exp(-t/tau) over t >= t_from, tau on a grid from a
+    twentieth to a half of the fitted span (or no exponential, c = 0); the best fit.
+    Returns a, r, c, tau (inf when c = 0), rms residual."""
+    m = t >= t_from
+    if np.count_nonzero(m) < 12:
+        raise LoopError(f"only {np.count_nonzero(m)} cycles after t = {t_from:.3g} s to fit the tail")
+    tt, yy = t[m], y[m]
+    g = ramp_basis(tt, p)
+    best = None
+    span = float(tt[-1] - t_from)
+    for tau in [math.inf] + list(np.geomspace(span / 20, span / 2, 40)):
+        cols = [np.ones(tt.size), g] + ([] if math.isinf(tau) else [np.exp(-(tt - t_from) / tau)])
+        M = np.column_stack(cols)
+        coef, *_ = np.linalg.lstsq(M, yy, rcond=None)
+        rms = float(np.sqrt(np.mean((yy - M @ coef) ** 2)))
+        if best is None or rms < best[4] * (1 - 1e-9):
+            c = 0.0 if math.isinf(tau) else float(coef[2]) * math.exp(t_from / tau)  # c at t = 0
+            best = (float(coef[0]), float(coef[1]), c, tau, rms)
+    return best
+
+
 def step_transfer(t, y, u, p, t_from, w):
     """Transfer function H(j w) of the step response y(t) to a step u at t = 0 (module text).
 
     t, y: per-cycle samples (t > 0); p: the integrator's self-limiting pole (rad/s); t_from:
-    start of the late part used for the ramp fit; w: angular frequencies (rad/s).
-    Returns H (complex array), and a dict with r, e_inf, the fit's rms residual and the drift
-    of the fast part e(t) over the fitted part (its largest minus its smallest value).
+    start of the late part used for the tail fit; w: angular frequencies (rad/s).
+    The tail m(t) = a + r g(t) + c exp(-t/tau) (the envelope's ramp and one slow exponential,
+    fitted by fit_tail_exp) is transformed exactly; the rest, e(t) = y(t) - m(t), by the
+    trapezoid rule over the record, taken as zero after it:
+        H(s) = [a + r/(s + p) + c s/(s + 1/tau) + s * integral_0^T e(t) exp(-s t) dt] / u.
+    Returns H (complex array) and a dict with a, r, c, tau, the fit's rms residual, and the
+    drift of e(t) over the fitted part (largest minus smallest value).
     """
     t = np.asarray(t, float)
     y = np.asarray(y, float)
-    a, r, rms, n = fit_tail(t, y, p, t_from)
-    e = y - r * ramp_basis(t, p)
+    a, r, c, tau, rms = fit_tail_exp(t, y, p, t_from)
+    m = a + r * ramp_basis(t, p) + (0.0 if math.isinf(tau) else c * np.exp(-t / tau))
+    e = y - m
     late = t >= t_from
+    m0 = a + (0.0 if math.isinf(tau) else c)
     tt = np.concatenate(([0.0], t))
-    ee = np.concatenate(([0.0], e))
+    ee = np.concatenate(([-m0], e))            # y(0) = 0
     s = 1j * np.asarray(w, float)
-    T = tt[-1]
-    # trapezoid rule of e(t) exp(-s t) over the record, vectorised over s
     f = ee[None, :] * np.exp(-s[:, None] * tt[None, :])
     integral = np.sum(0.5 * (f[:, 1:] + f[:, :-1]) * np.diff(tt)[None, :], axis=1)
-    H = (r / (s + p) + s * integral + a * np.exp(-s * T)) / u
-    info = dict(r=r, e_inf=a, rms=rms, n=n, e_drift=float(np.ptp(e[late])), T=T)
+    H = a + r / (s + p) + s * integral
+    if not math.isinf(tau):
+        H = H + c * s / (s + 1.0 / tau)
+    H = H / u
+    info = dict(r=r, e_inf=a, c=c, tau=tau, rms=rms, n=int(late.sum()),
+                e_drift=float(np.ptp(e[late])), T=float(t[-1]), y_max=float(np.max(np.abs(y))))
     return H, info
 
 
@@ -106,9 +137,11 @@ def interp_complex(w_from, h_from, w):
 
 
 def margins(w, L):
-    """Crossovers of |L| = 1 and their phase margins, 180 + arg L (degrees, arg L unwrapped from
-    the lowest frequency, where a negative feedback loop has arg L near 0).
+    """Crossovers of |L| = 1 and their phase margins (degrees).
 
+    The margin is 180 + arg L, arg L unwrapped from the lowest frequency, where a negative
+    feedback loop has arg L near 0. A crossover where the phase leads (arg L > 0, from a path
+    that adds lead) is as far from -1 as its mirror image: there the margin is 180 - arg L.
     Returns a list of (w_c, pm_deg), lowest frequency first; empty when |L| never crosses 1.
     """
     mag = np.abs(L)
@@ -122,7 +155,8 @@ def margins(w, L):
         x = lm[k] / (lm[k] - lm[k + 1])
         lw = math.log(w[k]) + x * (math.log(w[k + 1]) - math.log(w[k]))
         pk = ph[k] + x * (ph[k + 1] - ph[k])
-        out.append((math.exp(lw), 180.0 + pk))
+        pm = 180.0 + pk
+        out.append((math.exp(lw), 360.0 - pm if pm > 180.0 else pm))
     return out
 
 

@@ -50,14 +50,27 @@ def ninj_for(rng, esr):
     return int(round(1.3 * n))
 
 
-STEADY_CYCLES = 2000       # steady run length, crystal cycles (architecture: <= 2,500)
-# The pre-run: the same macro with the crystal's Q divided by QDIV (same R_m, so the same
-# gm_crit and steady bias; the pulling p grows QDIV times, which moves gm_crit by under 2 %),
-# whose envelope settles QDIV times faster. Its motional current and amplitude are the steady
-# run's initial condition: the envelope of the real crystal moves at most omega/2Q a second
-# (0.03 % a cycle at 10 MHz), so a run must start within a fraction of a percent of steady.
-QDIV = {"10m": 20, "50m": 4}
-PRERUN_CYCLES = {"10m": 800, "50m": 1000}
+# Steady run length, crystal cycles. The logic wakes the macro at the run's start (WAKE and RESTORE,
+# HOLD high: the amplifier at its start bias for about 50 cycles at 10 MHz, 100 at 50 MHz), and
+# the regulator's output then returns from its upper rail at the loop's pace: the amplitude
+# overshoots (at 50 MHz, 10 ohm, by 14 %, with the regulator at its lower limit while the crystal
+# loses the excess at its own rate, omega/2Q) and settles after about 2,000 cycles at 50 MHz
+# (design failures, benches). The 1,000-cycle window follows.
+STEADY_CYCLES = {"10m": 1200, "50m": 3200}
+# Steps: T/100 throughout the steady run, the ring search and the wake (trapezoidal integration
+# puts an LC T/100 = 329 ppm low, the same in all three). The pre-run gives only an amplitude and a
+# motional current and takes T/50: trapezoidal integration keeps an LC's energy at any step (the
+# ring-down bench's Q error is 0.26 % at T/50).
+# The pre-run (10 MHz only): the same macro with the crystal's Q divided by QDIV (same R_m, so the
+# same gm_crit and steady bias; the pulling p grows QDIV times, which moves gm_crit by under 2 %),
+# whose envelope settles QDIV times faster. Its motional current is the steady run's initial
+# condition: the 10 MHz crystal's envelope moves at most omega/2Q a second (0.003 % a cycle), so
+# its run must start within a fraction of a percent of steady. At 50 MHz the crystal's own rate
+# (0.01 % a cycle) and the longer steady run take the computed current (within 1 % of the
+# settled one at typical) without a pre-run.
+QDIV = {"10m": 20}
+PRERUN_CYCLES = {"10m": 800}
+PRERUN_MEAN = {"10m": 100}   # last cycles over which the pre-run's motional current is taken
 RECORD_CYCLES = 2000       # wake record after the wake (specification: 2,000)
 T_WAKE_CYCLES = 10         # power-down before the wake, crystal cycles
 # Steady peak motional current per volt of XI's peak: omega * (C_pin + 2 C_0), C_pin being a
@@ -67,11 +80,21 @@ C_PIN = {"10m": 10e-12, "50m": 8e-12}
 VPP_DESIGN = 0.40          # V at 1.2 V, typical steady amplitude (scales with VDD)
 
 
+# Simulator tolerances of every run here and of the trim search (and of the ring-down bench, R10).
+# chgtol 1 pC instead of 10 fC: the charge tolerance of the local truncation error governs the step
+# only at CLK's and the ring's edges; the crystal's step is the T/100 limit. Measured on 150 cycles
+# of the 10 MHz steady run (tt): 134 steps a cycle -> 101, run time -46 %, amplitude -0.02 %,
+# frequency -20 ppm (design failures, benches).
+RELTOL = "1e-3"
+CHGTOL = "1e-12"
+
+
 def bits(value, n):
     return [(value >> i) & 1 for i in range(n - 1, -1, -1)]
 
 
 def deck(kind, rng, esr, c, files, tstop, tmax, im0, trim_code=None, ninj=0, t_wake=0.0, qdiv=1):
+    """One run's deck; tmax is the largest step."""
     x = eklib.CRYSTALS[(rng, esr)]
     vdd = c["vdd"]
     lines = [f"ermkick {kind} run, {rng} range, {esr} ohm crystal",
@@ -106,7 +129,7 @@ def deck(kind, rng, esr, c, files, tstop, tmax, im0, trim_code=None, ninj=0, t_w
     lines.append(f"xtop vdd 0 xi xo clk ready asleep trim_ok sleep rstn range {ninj_nodes} trim_we {trim_nodes} ermkick")
     lines += [
         # trapezoidal integration, step at most T/100 (design review R10; ring-down bench)
-        ".option method=trap reltol=1e-3",
+        f".option method=trap reltol={RELTOL} chgtol={CHGTOL}",
         ".save v(xi) v(xo) i(vdd) v(sleep) v(clk) v(ready) v(xtop.en_drv) v(xtop.hold) v(xtop.restore) i(l.xx.lm)"
         " v(xtop.rinj) v(xtop.amp_ok) i(v.xtop.vpdrv) i(v.xtop.vpring) v(xtop.ibp) v(xtop.xreg.vc)",
         f".tran {tmax} {tstop} 0 {tmax}",
@@ -117,6 +140,32 @@ def deck(kind, rng, esr, c, files, tstop, tmax, im0, trim_code=None, ninj=0, t_w
         ".endc",
         ".end"]
     return "\n".join(lines) + "\n"
+
+
+def prerun(rng, esr, c, files, wd, tmax, im0):
+    """The reduced-Q pre-run; returns the motional current (A, peak) it settles at."""
+    f_nom = eklib.CRYSTALS[(rng, esr)]["fs"]
+    t0 = time.time()
+    eklib.run(deck("prerun", rng, esr, c, files, PRERUN_CYCLES[rng] / f_nom, 2 * tmax, im0, qdiv=QDIV[rng]),
+              "prerun", wd)
+    rec = ekx.read_raw(wd / "prerun.raw", ["v(xi)", "i(l.xx.lm)"])
+    t = rec.time
+    env = ekx.envelope(t, rec.trace("v(xi)"))
+    if len(env) < 200:
+        raise BenchError(f"pre-run: only {len(env)} cycles at XI")
+    nm = PRERUN_MEAN[rng]
+    last = env.vpp[-nm:]
+    half = nm // 2
+    move = abs(np.mean(last[half:]) / np.mean(last[:half]) - 1)
+    if move > 0.01:
+        raise BenchError(f"pre-run: the reduced-Q envelope's mean still moves {move * 100:.2f} % "
+                         f"between the two halves of its last {nm} cycles")
+    m = t >= env.t0[-nm]
+    im0 = 0.5 * (rec.trace("i(l.xx.lm)")[m].max() - rec.trace("i(l.xx.lm)")[m].min())
+    emit("prerun_vpp_v", float(np.mean(last)))
+    emit("prerun_im_ua", im0 * 1e6)
+    emit("prerun_s", time.time() - t0)
+    return im0
 
 
 def main():
@@ -138,30 +187,17 @@ def main():
     ninj = a.ninj if a.ninj is not None else ninj_for(rng, esr)
     emit("ninj", ninj, "{:d}")
 
-    # 0. pre-run with the reduced-Q crystal, from the design amplitude
+    # 0. pre-run with the reduced-Q crystal (10 MHz), from the design amplitude
     vpk = VPP_DESIGN * vdd / 1.2 / 2
     im0 = 2 * math.pi * f_nom * (C_PIN[rng] + 2 * eklib.C0) * vpk
-    t0 = time.time()
-    eklib.run(deck("prerun", rng, esr, c, files, PRERUN_CYCLES[rng] / f_nom, tmax, im0, qdiv=QDIV[rng]),
-              "prerun", wd)
-    rec = ekx.read_raw(wd / "prerun.raw", ["v(xi)", "i(l.xx.lm)"])
-    t = rec.time
-    env = ekx.envelope(t, rec.trace("v(xi)"))
-    if len(env) < 200:
-        raise BenchError(f"pre-run: only {len(env)} cycles at XI")
-    last = env.vpp[-100:]
-    if abs(last[-1] / last[0] - 1) > 0.01:
-        raise BenchError(f"pre-run: the reduced-Q envelope still moves {abs(last[-1] / last[0] - 1) * 100:.2f} % "
-                         "over its last 100 cycles")
-    m = t >= env.t0[-100]
-    im0 = 0.5 * (rec.trace("i(l.xx.lm)")[m].max() - rec.trace("i(l.xx.lm)")[m].min())
-    emit("prerun_vpp_v", float(np.mean(last)))
-    emit("prerun_im_ua", im0 * 1e6)
-    emit("prerun_s", time.time() - t0)
+    if rng in QDIV:
+        im0 = prerun(rng, esr, c, files, wd, tmax, im0)
+    else:
+        emit("im0_computed_ua", im0 * 1e6)
 
     # 1. steady run from the pre-run's motional current
     t0 = time.time()
-    log = eklib.run(deck("steady", rng, esr, c, files, STEADY_CYCLES / f_nom, tmax, im0), "steady", wd)
+    log = eklib.run(deck("steady", rng, esr, c, files, STEADY_CYCLES[rng] / f_nom, tmax, im0), "steady", wd)
     ru = eklib.rusage(log)
     t_steady = time.time() - t0
     rec = ekx.read_raw(wd / "steady.raw", ["v(xi)", "v(xo)", "i(vdd)"])
@@ -186,7 +222,8 @@ def main():
     # 2. trim search on the ring alone
     import ringtrim
     t0 = time.time()
-    tr = ringtrim.find_code(f_ss, rng, files["header"], files["cells"], wd / "trim")
+    tr = ringtrim.find_code(f_ss, rng, files["header"], files["cells"], wd / "trim",
+                            sim=dict(method="trap", reltol=f"{RELTOL} chgtol={CHGTOL}"))
     emit("trim_code", tr["code"], "{:d}")
     emit("trim_error_pct", tr["err_pct"])
     emit("trim_run_s", time.time() - t0)
@@ -218,12 +255,19 @@ def main():
     emit("t_startup_us", (su.t_startup - tw) * 1e6)
     emit("release_cycles", (tr_rel - tw) * f_ss)
     emit("landing", su.landing)
+    # the same 10 to 12 cycles after the release, when the pins have left the rails the driver
+    # left them at (the first cycles' peak-to-peak carries the pins' DC return)
+    k = (env.tc >= tr_rel + 10 / f_ss) & (env.tc < tr_rel + 12 / f_ss)
+    if not np.any(k):
+        raise BenchError("no cycle of XI 10 to 12 cycles after the release")
+    emit("landing_c10", float(np.mean(env.vpp[k])) / st.vpp)
     # XI's DC 32 cycles after release against the steady run's
     m = (t >= tr_rel + 32 / f_ss) & (t < tr_rel + 33 / f_ss)
     emit("xi_dc_error_mv", (float(np.mean(rec.trace("v(xi)")[m])) - xi_dc_ss) * 1e3)
     # ek_drv's supply current in RUN: the last 100 cycles of the record
     m = t >= t[-1] - 100 / f_ss
-    emit("drv_run_na", -float(np.mean(rec.trace("i(v.xtop.vpdrv)")[m])) * 1e9)
+    # (VPDRV runs from VDD to ek_drv's supply: its current is positive into ek_drv)
+    emit("drv_run_na", float(np.mean(rec.trace("i(v.xtop.vpdrv)")[m])) * 1e9)
     if t_on is not None:
         xo = rec.trace("v(xo)")
         m1 = (t >= t_on) & (t < t_on + 1 / f_ss)

@@ -25,7 +25,37 @@ crystal cycles, for a 10 MHz or a 50 MHz crystal. The method is precisely timed 
 
 ## Results
 
-RESULTS_TABLE
+Typical corner (tt: 1.20 V, 27 C), schematic netlists with estimated wire loads, logic through
+d_cosim. Runs: `signoff sim signoff/ermkick.toml BENCH --corner tt -j 1`, 2026-12-23 (folders
+`build/signoff/ermkick.sim.BENCH/`). The other corners and the mismatch draws are judged by the CI
+run (`make test`); what fails there stands in `signoff/pending`.
+
+| figure | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm | limit |
+|---|---|---|---|---|---|
+| start-up, wake to 90 % (cycles) | 65.4 | 214.2 | 77.9 | 205.8 | <= 300 |
+| NINJ (ring cycles, 1.3 N_opt) | 50 | 199 | 64 | 192 | |
+| release after the wake (cycles) | 65.4 | 214.2 | 77.9 | 205.8 | |
+| amplitude at release / steady (first cycle) | 1.24 | 1.11 | 1.21 | 1.17 | |
+| steady amplitude at XI (Vpp) | 0.392 | 0.382 | 0.391 | 0.382 | 0.3 to 0.6 |
+| steady frequency (Hz) | 10,007,028 | 9,999,260 | 50,027,165 | 49,998,217 | |
+| steady-state power (uW) | 23.9 | 28.3 | 63.0 | 98.4 | <= 60 (10 MHz); stretch <= 150 (50 MHz) |
+| start-up energy (nJ) | 3.18 | 11.90 | 2.95 | 8.60 | <= 30 (10 MHz) |
+| lambda (drive fundamental / steady) | 3.74 | 3.76 | 3.73 | 3.77 | |
+| XI's DC error 32 cycles after release (mV) | +0.5 | -10.1 | +24.5 | +13.9 | 20 (plan, R3) |
+| driver high level, first / last injection cycle (V) | 1.202 / 1.199 | 1.203 / 1.201 | 1.203 / 1.186 | 1.200 / 1.191 | |
+| ek_drv supply current in RUN (nA) | 7.1 | 7.0 | 6.8 | 6.7 | |
+| trim code found, its error against f_SS (%) | 1590, +0.017 | 1588, +0.008 | 1553, -0.020 | 1552, +0.000 | |
+| bench run time: pre-run + steady + trim + wake (s) | 164 + 383 + 103 + 691 | 167 + 383 + 102 + 742 | 0 + 1097 + 99 + 818 | 0 + 1100 + 99 + 853 | 90 min a run |
+| ngspice steps a second, steady / wake | 318 / 301 | 319 / 295 | 292 / 251 | 291 / 245 | |
+
+Other rows at tt: phase margin of the regulator's loop LOOP_ROW; ring trim coverage TRIM_ROW;
+crystal ring-down Q error 0.068 % (limit 2 %, design review R10); the logic's bench 22 cases,
+failures = 0. The Verilog-A model is not built (its rows are pending). The ek_drv currents were
+printed with the opposite sign by these runs (the probe's sign, since corrected in the bench).
+Start-up equals the release in all four: the crystal lands above 90 % and stays there.
+
+![10 MHz 40 ohm wake at typical](doc/startup_10m_r40.png)
+
 
 ## Two commands
 

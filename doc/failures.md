@@ -22,3 +22,6 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | The steady window was found on the rise of an overshoot (0.39 Vpp at its first and last cycle, 0.43 between). | The extractor compared the window's first and last cycles only. | The window is read over all its cycles: every cycle within 1 % of its first (the stricter reading); a test case (overshoot.raw) holds it. |
 | "Timestep too small" at 2e-14 s on the damper's middle node. | The crystal's initial-current source fell in 1 ps, and the node between the two damper switches floats. | The source falls in 0.1 ns (tic). |
 | ngspice printed "Error: time reversal ... in Icarus Shim VPI" in a steady run. | d_cosim's Icarus cannot step back when ngspice rejects a time step; the logic keeps its later time, so its inputs take effect up to one rejected step late (24 ps here). | Accepted and counted while under 1 ns (a fifth of the driver's margin to RINJ's edge at 50 MHz); any larger reversal fails the run; the benches print the count and the largest. |
+| A start-up bench (10 MHz, 40 ohm, tt) had not finished after 40 minutes. | 134 time steps a crystal cycle where T/100 asks for 100, and 3.6 Newton iterations each at about 1 ms (190 PSP devices): the extra steps sat at CLK's and the ring's edges, where the local truncation error of the charges, bounded by chgtol = 10 fC, cut the step (neither trtol nor itl4 changed the count). | chgtol = 1 pC in every start-up run, in the trim search they use and in the ring-down bench: 101 steps a cycle, run time -46 % (150 cycles, 10 MHz steady run, tt: amplitude -0.02 %, frequency -20 ppm; ring-down Q error unchanged, 0.068 %). |
+| The 50 MHz pre-run (crystal Q/4) never settled: its envelope swung +-3.5 % with a period of about 1,000 cycles. | With the crystal's envelope four times faster the regulator's loop crossed over near its OTA pole and rang. | At 50 MHz no pre-run: the computed motional current lies within 1 % of the settled one (typical). |
+| The 50 MHz steady runs (1,200 cycles) never held 1 % over 1,000 cycles: 10 ohm drifted 9.9 %, 30 ohm 1.5 %. | The run starts with the logic's wake: HOLD puts the amplifier at its start bias (4 to 5 times the 10 ohm crystal's need) and the regulator's output at its upper rail; after RUN the amplitude overshoots by 14 % (10 ohm), the regulator sits at its lower limit, and the crystal sheds the excess at its own rate. | Steady run of 3,200 cycles at 50 MHz; the designer's fix, a regulator that keeps its last output through HOLD (bumpless hand-over), is listed in signoff/pending. |

@@ -127,7 +127,7 @@ from looplin import LoopError  # noqa: E402
 # (crystal bench models, "Initial state"), and the typical steady amplitude it starts from.
 C_PIN = {"10m": 10e-12, "50m": 8e-12}
 C_LOAD = {"10m": 5e-12, "50m": 4e-12}   # C_L of each range (specification)
-VPP_START = 0.39            # V at 1.2 V, scaled with VDD (lands 7 to 9 % under the set amplitude)
+VPP_START = 0.39            # V at 1.2 V, scaled with VDD: starts 8 % under the set amplitude (10 MHz tt)
 # Highest and lowest ESR of each range (specification: 40 and 10 ohm, 30 and 10 ohm).
 ESR = {"10m": (40, 10), "50m": (30, 10)}
 

@@ -36,6 +36,7 @@ run (`make test`); what fails there stands in `signoff/pending`.
 | NINJ (ring cycles, 1.3 N_opt) | 50 | 199 | 64 | 192 | |
 | release after the wake (cycles) | 65.4 | 214.2 | 77.9 | 205.8 | |
 | amplitude at release / steady (first cycle) | 1.24 | 1.11 | 1.21 | 1.17 | |
+| amplitude 10 to 12 cycles after release / steady | 1.08 | 0.97 | 1.08 | 1.05 | |
 | steady amplitude at XI (Vpp) | 0.392 | 0.382 | 0.391 | 0.382 | 0.3 to 0.6 |
 | steady frequency (Hz) | 10,007,028 | 9,999,260 | 50,027,165 | 49,998,217 | |
 | steady-state power (uW) | 23.9 | 28.3 | 63.0 | 98.4 | <= 60 (10 MHz); stretch <= 150 (50 MHz) |
@@ -48,10 +49,12 @@ run (`make test`); what fails there stands in `signoff/pending`.
 | bench run time: pre-run + steady + trim + wake (s) | 164 + 383 + 103 + 691 | 167 + 383 + 102 + 742 | 0 + 1097 + 99 + 818 | 0 + 1100 + 99 + 853 | 90 min a run |
 | ngspice steps a second, steady / wake | 318 / 301 | 319 / 295 | 292 / 251 | 291 / 245 | |
 
-Other rows at tt: phase margin of the regulator's loop LOOP_ROW; ring trim coverage TRIM_ROW;
+Other rows at tt: phase margin of the regulator's loop, smaller of the lowest- and highest-ESR crystal, 81.6 deg (10 MHz) and 79.5 deg (50 MHz), limit 45 (`signoff sim ... loop_Xm --corner tt -j 1`, 328 s and 627 s wall, 9.8 and 19 CPU-minutes); ring trim coverage 0.026 to 0.027 % (10 and 50 MHz, two mismatch draws each, limit 0.1 %; `signoff sim ... trim_Xm --corner tt --samples 2 -j 1`, 54 to 68 s a run);
 crystal ring-down Q error 0.068 % (limit 2 %, design review R10); the logic's bench 22 cases,
 failures = 0. The Verilog-A model is not built (its rows are pending). The ek_drv currents were
-printed with the opposite sign by these runs (the probe's sign, since corrected in the bench).
+printed with the opposite sign by these runs (the probe's sign, since corrected in the bench); the
+amplitudes 10 to 12 cycles after the release were read again from the same runs' raw files by
+the bench's own measurement once that figure was added.
 Start-up equals the release in all four: the crystal lands above 90 % and stays there.
 
 ![10 MHz 40 ohm wake at typical](doc/startup_10m_r40.png)

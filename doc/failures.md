@@ -14,6 +14,8 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | After HOLD fell, VC ran to its upper rail and the bias to 0.5 mA; the amplitude overshot 20 % and then fell at the crystal's own rate, milliseconds (steady run with a stand-in ring). | A DC glitch at the detector's gate when HOLD released it, and an error amplifier with no limit on the bias it can ask for: above the set point only the crystal's own loss brings the amplitude down. | The series limiter MLIM (gate at the start-bias diode): the bias can never exceed the start bias; HOLD now pulls VC up and MLIM sets the start bias, and the detector stays on XI (no glitch). |
 | At 50 MHz the start bias was 10 uA, not 80 uA, and the amplitude decayed. | MB (W/L = 1) in triode at the OTA's highest output dropped 95 mV, which took MLIM's gate drive away. | A mirror of 32 at 50 MHz (MPX switched in by RANGE), so the sink spans 0.1 to 3 uA over both ranges; MB 2/1 um. |
 | RESTORE cost 3 % of the amplitude at 10 MHz. | Its switch was 8 kOhm, not the 15 kOhm of the plan: across the pins it adds Re{1/(G + j omega C_L)}, about 1.1 kOhm, to R_m. | MR 0.3/1.6 um, 25 kOhm: about 1 % over the 32 cycles. |
+| ff_hot (1.26 V, 85 C, fast): the 10 MHz crystals stopped; with the regulator at its limit the amplitude decayed to nothing, XI's DC at 0.6 V and XO's at 0 (CI run, start-up benches' pre-run). | The tri-stated ek_drv sources 230 nA into each pin at ff_hot (2.3 nA at tt; DC operating point of ek_drv alone, EN low, pins at 0.2 V): its 96 um pull-ups at 85 C against ek_amp's 11 MOhm self-bias lift XI's DC by volts, M1 saturates and XO sits at VSS. | Not fixed in this cut (signoff/pending drv_leakage): the pull-ups' off-state needs a leakage under about 2 nA at 85 C fast (longer or stacked pull-ups, or a pin bias that a leak cannot move). |
+| ss_cold (1.14 V, -20 C, slow): the 10 MHz 40 ohm crystal's steady amplitude is 0.271 Vpp, under the 0.3 V window (CI run). | The start-bias limiter halves from tt to ss_cold (the reference's rhigh at its high corner, cold mobility) and the 40 ohm crystal needs nearly the same bias: the regulator sits on its limit. | Not fixed in this cut (signoff/pending reg_limiter_spread). |
 
 ## Benches and extractor
 
@@ -25,3 +27,299 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | A start-up bench (10 MHz, 40 ohm, tt) had not finished after 40 minutes. | 134 time steps a crystal cycle where T/100 asks for 100, and 3.6 Newton iterations each at about 1 ms (190 PSP devices): the extra steps sat at CLK's and the ring's edges, where the local truncation error of the charges, bounded by chgtol = 10 fC, cut the step (neither trtol nor itl4 changed the count). | chgtol = 1 pC in every start-up run, in the trim search they use and in the ring-down bench: 101 steps a cycle, run time -46 % (150 cycles, 10 MHz steady run, tt: amplitude -0.02 %, frequency -20 ppm; ring-down Q error unchanged, 0.068 %). |
 | The 50 MHz pre-run (crystal Q/4) never settled: its envelope swung +-3.5 % with a period of about 1,000 cycles. | With the crystal's envelope four times faster the regulator's loop crossed over near its OTA pole and rang. | At 50 MHz no pre-run: the computed motional current lies within 1 % of the settled one (typical). |
 | The 50 MHz steady runs (1,200 cycles) never held 1 % over 1,000 cycles: 10 ohm drifted 9.9 %, 30 ohm 1.5 %. | The run starts with the logic's wake: HOLD puts the amplifier at its start bias (4 to 5 times the 10 ohm crystal's need) and the regulator's output at its upper rail; after RUN the amplitude overshoots by 14 % (10 ohm), the regulator sits at its lower limit, and the crystal sheds the excess at its own rate. | Steady run of 3,200 cycles at 50 MHz; the designer's fix, a regulator that keeps its last output through HOLD (bumpless hand-over), is listed in signoff/pending. |
+| A trim run (50 MHz, ss_cold, mismatch sample 6) had not finished after its 10 minutes (CI run). | The operating point of one calibration code failed (dynamic and true gmin stepping and source stepping, singular matrix on the DAC resistors' inner nodes), and ngspice's fallback transient operating point did not end. | Not fixed in this cut: listed in signoff/pending (trim_50m); the other 39 runs of the row give 0.022 to 0.035 %. |
+
+## Ring (ek_ring) and its benches
+
+From the ring's design notes (doc/notes/ek_ring.md, which keeps the runs behind each).
+
+1. **Mirror ratios 5 times off.** A PMOS of w = 40 um in one finger (ng = 1) carried 20 uA where
+   a 4 um one carried 10.6 uA at the same bias (the kit's model does not scale a single wide
+   finger). Fix: every device has fingers of at most 5 um (ng = ceil(w / 5 um)).
+2. **Fine DAC 16 times too strong.** Fine bits as long PMOS mirrors of P0 (L = 8.7 um against
+   0.55 um) to reach a 1/1,000 ratio: in weak inversion the threshold's length dependence
+   multiplied their current. Fix: no mirror for the fine bits; switched resistors on a divider.
+3. **Fine reference settling 1 us.** A matched NMOS mirror for the fine bits needs large units,
+   whose gate capacitance (about 13 pF) on a 0.4 uA diode settles in about 1 us. Fix as 2.
+4. **Bias loop oscillates (relaxation).** The Vgs/R loop has a second, dead state and a positive
+   path through the mirror P1; after the wake's overshoot it fell into the dead state and out
+   again every 90 ns. Fix: D held at VDD in sleep (PPRE), a start-up current from IREF (PST),
+   and a 600 fF dominant pole at D (CD). Settles to 0.02 % at cycles 17 to 20.
+5. **Headroom at 1.14 V, -20 C (ss).** The stack P0 (diode) + M2 + X and the node D = X +
+   Vgs(M2) (M2's source at 0.5 V raises its threshold) left P1 in triode: +0.025 %/mV and
+   +420 ppm/K at ss_cold. Fix: M2 80 um / 0.13 um and P0 40 um (weak inversion), M1 at a lower
+   density (4 um), which moves the slope negative; restored by the rhigh share and the ring
+   NMOS length. P1 keeps about 0.11 V at ss_cold, -20 C: still the tightest point (figures below).
+   A PMOS pass device for X (no stack) was tried and oscillated: X is then a high-impedance
+   node with 1 pF of resistor capacitance inside the loop, and needs tens of pF of compensation.
+6. **Supply sensitivity -0.024 %/mV.** With 1 um PMOS sources the fast edge of each stage, driven
+   by the previous stage's slow ramp, falls from VDD to the trip in a third of the stage delay,
+   so the period grows with VDD. Fix: sources and P0 at L = 0.6 um; their channel-length
+   modulation raises the starving current with VDD by as much (0.5 um: +0.0023 %/mV,
+   0.3 um: +0.0125 %/mV, 1 um: -0.024 %/mV, at tt).
+7. **Codes in pairs (fine LSB missing for 1 us after the wake).** With the fine switches at VSS,
+   an open bit's 5 MOhm resistor charged its own far-end capacitance (0.24 pF) through itself
+   after the wake: 1.2 us during which the open LSB conducted. Fix: the fine switches sit at T,
+   the resistors' far ends at VSS.
+8. **RANGE inverted.** The range capacitors were switched in by RANGE high, while RANGE = 1 is
+   the 50 MHz range (doc/blocks.md). Fix: RANGEB inverter.
+9. **signoff sim ran 16 benches at once.** `signoff sim` uses every core and the locked trim rows
+   have samples = 10: two benches started together ran 16 ngspice processes on 8 shared cores.
+   Use `-j 1` (or 2) and `--samples 2` while designing.
+
+10. **trim.py took 3 to 4 minutes a run** (80 runs in CI). Cause: every frequency came from a
+    wake (EN rising) with 23 periods simulated and a run length sized for 40 % below the
+    frequency; the drift, supply and sleep runs were in the same bench. Fix: running starts
+    (EN high from the operating point, stage 1's output held low there, released at t = 0:
+    the bias starts settled), 6 to 7 periods a code, run lengths from the measured ends
+    (codes 0 and 4095) and the currents, calibration codes only in and around the window, and
+    the ring's own figures moved to `benches/ring.py`. 54 to 63 s of one core on the shared
+    machine (DC 12 s, ends 12 s, 8 window and spot codes 38 s): the 45 s target is not met.
+11. **Spot check failed at ss_cold (0.056 % at 50 MHz, 0.100 % at 10 MHz).** Cause: not the
+    interpolation. The calibration took periods 11 to 17 after the wake, where the bias loop
+    is still settling at ss_cold, and by a different amount at each code. From running starts,
+    ln f against ln I is smooth: 32 codes c*128 and 31 codes c*128+127 at 10 MHz, ss_cold, lie
+    within 0.006 % of one spline (no structure error between coarse and fine codes). Fix:
+    running starts; 0.014 % and 0.023 %.
+12. **50 MHz frequencies scattered by up to 0.1 % from code to code** (running starts, trap,
+    reltol 1e-4, step T_nom/80). Cause: with RANGE high the range capacitors' lower plates
+    (r1..r5) float behind off switches and clamp each period on the switch's junction (r2 to
+    r5 at -0.3 V), a stiff node where trap took large steps and rejected 30 to 40 % of them.
+    Gear at reltol 3e-4 scattered as much; trap with the step at T_nom/300 or reltol 1e-5 did
+    not (under 0.01 %). Fix: T_nom/200 at 50 MHz.
+13. **Open, circuit: the 50 MHz ring remembers its range plates' charge.** From a running start
+    at tt the frequency rises 0.06 % over 300 periods and is still rising (the plates' mean
+    level falls, 0.367 V to 0.365 V over 5 us); the same start with the plates at the stage
+    outputs' levels (.ic) runs 0.18 % faster over its 30 periods. In the macro the plates charge during
+    CAL (the ring runs for ms) and leak towards VSS in sleep, so the ring woken at 50 MHz does
+    not run at the frequency that was trimmed: an error of the order of 0.1 % that no bench
+    measures yet (a start-up bench wakes from its operating point). Proposal: no floating
+    swinging node: put the switch between the stage output and the capacitor's upper plate
+    and tie the lower plate to VSS (the open switch then isolates a static plate), or keep the
+    lower-plate switch and hold the plate with a second switch in RANGE's phase.
+14. **Open, circuit: runts and a stall at the wake.** The second period of RINJ after EN is a
+    runt at 50 MHz (0.12 of the steady period at tt, 0.25 at ss_cold, 0.07 at ff_hot; 0.86 at
+    10 MHz tt), and at ff_hot, 50 MHz, the next period lasts 214 ns (10.7 steady periods, the
+    bias loop's dead state of failure 4, briefly; 2.7 periods at 10 MHz ff_hot) before the ring
+    settles. The logic counts
+    RCNT's edges: a runt may count twice, the stall delays injection. ring.py prints
+    wake_period_max and wake_period_min (RINJ); RCNT is not measured yet. Found when the
+    wake run of ring.py, sized for 45 periods, held only 39 rising edges at ff_hot (fix of
+    the bench: 0.5 us more in that run).
+15. **Supply shifts changed sign against the previous bench** (10 MHz tt: -0.04 % for 30 mV
+    before, +0.047 % now). Cause: the previous bench stepped the supply source alone, so EN
+    and the code bits stayed at the old VDD while the ring's supply moved; in the macro they
+    come from ek_ctrl on the same VDD. ring.py moves them together (alterparam vdd).
+
+## Logic (ek_ctrl)
+
+| what failed | cause | fix |
+|---|---|---|
+| First plan: one `awake` flop with an asynchronous set (SLEEP low) and reset (RSTN). | The kit's only flop with set and reset, sg13g2_sdfbbp_1, is dont_use. | A latch with reset (woken_l, 0 only in OFF) and a flop with one reset (down_q, ASLEEP). |
+| Yosys turned the behavioural wake latch (`if !RSTN q=0 else if !SLEEP q=1`) into a plain latch with gate `!RSTN or !SLEEP` and data `RSTN`. | That latch captures 1 when RSTN rises with SLEEP high: its data changes with its gate closing, and arrives first. A spurious wake. | The latch is the kit's sg13g2_dlhrq_1 (data tied high, reset RSTN) instantiated under `SYNTHESIS`; behavioural latch for simulation. |
+| Bench: "went to ASLEEP on a dropped request" at a wake from OFF. | ASLEEP = woken_l AND down_q: a down_q left at 1 from an earlier sleep fell as woken_l rose, a zero-width ASLEEP pulse (a real hazard in gates). | down_q is also reset while OFF (reset = SLEEP AND woken_l), so it is 0 whenever woken_l rises; RSTN reaches it only through woken_l, after woken_l fell, so awake cannot pulse either. A glitch monitor now runs in every case. |
+| Wrapper: "Arrays of arrays not allowed" with the caller's node `in[3]`. | ngspice puts the caller's node names into the subcircuit's XSPICE lines; a bracketed name reads as a vector inside a vector. | Every port meets the bridges through a 1 ohm resistor on a node of its own; no port node is on an XSPICE line. |
+| d_cosim loaded nothing: "mismatched XSPICE/co-simulator input counts: 28/0", all outputs low, no error. | ngspice lowers the case of the sim_args path (and does not expand environment variables there, only in `.include`). | The wrapper names `$ROOT/build/rtl/ek_ctrl.vvp`; signoff replaces $ROOT and links the file; `make rtl` writes build/rtl/ek_ctrl.spice with the root in it (warns if the root has upper case); the smoke test fails on it (ninj_seen = 0, exit 1). |
+| Smoke test reported a cut pulse (0.053 of a pulse) that was not there. | The area of the thresholded product `(v > VDD/2) * (v > VDD/2)`, a step function sampled at time points, is off by up to half a step per edge. | The area of the product of the piecewise-linear waveforms themselves, exact under trapezoidal integration. |
+
+## Extractor and crystal ring-down bench
+
+- Ring-down bench, first version: the operating point was singular (pins floating between
+  capacitors), ngspice fell back to a "transient op" and started the crystals with 44 uA and
+  86 uA instead of 100 uA and with 82 V and 394 V on motional nodes, and said so only on
+  stderr. Cause: no DC path at the pins. Fix: 1 TOhm from each pin to VSS (2.5 uohm in series with R_m).
+- Ring-down bench: `meas rms` over windows of 20 cycles read Q with 0.02 to 0.35 % of scatter
+  that grew with the run's length. Cause: the RMS windows' ends and ngspice's interpolation in
+  them (3e-5 of the amplitude). Fix: the loaded crystal's stored energy at two zero crossings
+  of the same phase: all four crystals now read the trapezoidal rule's own +0.066 % within
+  0.003 %, over 200 cycles instead of 600 (0.35 s).
+- An inductor's `ic=` is ignored without `uic` (checked: a 1 mA ic gave 0). Fix: the motional
+  current is set through the operating point by a current source across L_m that falls to zero
+  at 1 ps.
+- ngspice control language: `foreach` reads `10m_r10` as the number 0.01, `$x.x1` takes `x.x1`
+  as the variable's name and `$x[` as an index. Fix: quoted names and `{$x}` everywhere.
+- spicelib: `RawRead(path)` reads the header only (`traces_to_read` defaults to None), and
+  `get_axis()` then fails with "This RAW file does not have an axis". Fix: pass the traces.
+- Extractor, first version: 0.3 % of per-cycle amplitude noise at 8 points a cycle, which put
+  the steady window 148 cycles early (the 1 % drift criterion moves by 1.25e-5 a cycle there).
+  Causes: linear crossings, the trapezoidal moving mean whose window ends fall between samples,
+  and a running median of cycle lengths that repeated a distorted first cycle at the record's
+  start. Fixes: crossings and extremes through the local sinusoid, a third-order running
+  integral, a median window that shrinks at the ends (errors 7e-5 at 8 points a cycle, 1e-9 at
+  100).
+
+## Regulator loop bench (benches/loop.py)
+
+From the loop bench's notes (doc/notes/loop.md, which keeps the runs behind each).
+
+1. **Restart from a saved state stopped at the first step ("timestep too small", 1.2e7 A in the
+   crystal's inductor).** Cause: the `.ic` list forced both ends of L_m (XI and the crystal's
+   inner node m1) to values that differ by the interpolation error; in the operating point an
+   inductor is a short, so the forcing drove an absurd current through it. Fix: no `.ic` on the
+   crystal's inner node m1 (L_m's short sets it), nor on the far side of a zero-volt source; the
+   state is taken at a peak of the motional current, where L_m carries no voltage anyway.
+
+2. **The same deck gave two different operating points (sink current 0.86 and 0.89 uA, XI's DC
+   1.3 mV apart) for two stop times.** Cause: not found; the transient's operating point of
+   ngspice-45 (after gmin stepping) put MB's drain at 3.7 mV in one run and 1.9 mV in the other
+   (MB in deep triode), every other node equal; a plain `.op` gives the second at any reltol.
+   Fix: none needed in the bench (the settling run forgets its start), but runs are compared by
+   their settled state, never by their first microseconds.
+
+3. **"Steady state" after a 200-cycle settling was not steady.** The envelope was within
+   1 % after 200 cycles at 10 MHz, but the bias still moved by 20 % over the next 500 us (tt,
+   40 ohm). Cause: XI's DC follows XO's only through ek_amp's rhigh (11 MOhm) in 40 to 100 us,
+   and the loop settles with 1/w_c, or, with the regulator near its limiter (40 ohm at 10 MHz
+   since VSET was raised), with the envelope's self-limiting pole p_e (660 1/s): a millisecond.
+   Fix: the bench settles on a twin crystal with Q/8 (10 MHz) or Q/4 (50 MHz), its series
+   resonance moved to cancel the extra pulling (the steady state does not depend on Q), with a
+   DC servo holding XI's DC on XO's until t_rel; it prints the amplitude's distance from its
+   equilibrium at the bias found (op_amp_error_pct, from the open-loop eps pair) and fails
+   above 5 %. The open-loop and closed-loop runs come in +/- pairs whose antisymmetric half
+   cancels what drift is left.
+
+4. **A first twin crystal at Q/4 seemed to settle elsewhere (bias stuck near the limiter,
+   amplitude rising).** Cause: ek_reg's set point had been raised (netlist of 23:29) between the
+   reference runs and the twin runs; with it the 40 ohm crystal at 10 MHz really needs a bias
+   near the limiter. Fix: compare settling methods on the same netlist only.
+
+5. **A servo with an adaptive target (to keep XI's natural offset from XO) gave no speed-up.**
+   Cause: a servo that sees only node voltages cannot find the natural equilibrium faster than
+   the node's own R*C (for servo plus node the product of the two rates is the target's rate
+   over R*C); it only followed XI. Fix: plain servo to XI = XO (the natural offset at steady
+   state is a few mV at typical), released well before the state is taken.
+
+6. **DET's ramp in the open loop ran against the amplitude's at 50 MHz (30 ohm) over an 8 us
+   record, giving a negative DC loop gain; at 20 us it was flat.** Cause: besides the envelope's
+   ramp, DET carries a slower settling of the direct path (a bias step moves XO's DC at once and
+   XI's slowly, and the detector sees XI's DC through its 1 pF / 2 MOhm coupling); a ramp-only
+   tail read it as part of the ramp. Fix: the tail fitted is the ramp plus one exponential
+   (looplin.step_transfer), transformed exactly; L then agrees from a 10 us to a 60 us record
+   (L(0) 21.5 to 20.4, margins within 1.5 degrees), and the bench fails when DET's remaining
+   fast part still moves by more than 10 % of its response over the fitted tail.
+
+7. **The budget of 5 minutes a run is not met (first cut).** Cause: the steady state alone takes 1,500
+   (10 MHz) to 2,000 (50 MHz) crystal cycles even with the twin crystal and the servo, and each
+   crystal needs four open-loop runs of 150 to 750 cycles. Measured at tt: 10 MHz 7 min wall,
+   12 min CPU; 50 MHz 11 min wall, 20 min CPU (two crystals side by side). Fix: none within the
+   method; the configuration's `minutes = 20` holds.
+
+8. **Open-loop runs at T/50 spoilt the loop gain (10 MHz, tt).** With every run at 50 steps a
+   cycle the bench ran in 416 s instead of 825 s, but the ramp fit's residual rose from 0.8 to
+   11 uV, DET's fast part still moved by 20 % of its response over the fitted tail (limit 10 %),
+   and the 40 ohm margin came out as -99 degrees. Cause: the peak detector charges DET in a
+   short conduction angle at XI's peak, and at T/50 the few steps inside it fall at a phase
+   that beats with the oscillation, so DET's per-cycle mean carries about 10 uV of sampling
+   ripple against a response of about 100 uV. Fix: only the settling run (step 1) uses T/50;
+   its equilibrium is T/100's (A0 0.384574 against 0.384564 V, I0 0.6809 against 0.6804 uA,
+   DET0 equal to 10 uV); the trapezoidal rule warps its frequency by -940 ppm, so the steady
+   frequency is now read from the first open-loop run at T/100. Runs: scratch, tt, 10 MHz.
+
+9. **At ss_cold the 10 ohm crystals never settled (bias drift 258 % over a record at 10 MHz,
+   -71 % at 50 MHz; XI 108 mV off XO).** Cause: the bench's settling twin, not the circuit.
+   (Figures: the settling run alone with its trajectory saved, ss_cold, scratch.) The
+   twin's loop crosses over at KQ times the bench crystal's; the 10 ohm crystals' loops are
+   already fast (crossover 49 krad/s at 10 MHz tt; at 50 MHz the envelope part alone crosses
+   at 387 krad/s at tt and 273 krad/s at ss_cold), so with KQ = 8 (10 MHz) and 4 (50 MHz) the twin's crossover sat at or above
+   ek_reg's output pole (333 to 630 krad/s) and the twin's loop rang as a limit cycle: at 10 MHz
+   ss_cold the sink current swung from 0.0003 to 0.42 uA and XI from +62 to -149 mV off XO
+   between 50 and 130 us, settling only after 200 us; at 50 MHz ss_cold, after the servo's
+   release at 25 us, a 35 us oscillation with XI up to 214 mV off XO and the amplitude from
+   0.31 to 0.356 V went on to the end of the run. Fix at 10 MHz: KQ per crystal (SETTLE), 8 for
+   the 40 ohm crystal, 3 for the 10 ohm one (with KQ = 2 the 10 ohm twin at ss_cold settled
+   smoothly: sink current 0.159 uA, XI 25 mV off XO at 150 us). But 1,200 cycles are too few
+   at ss_cold: `signoff sim signoff/ermkick.toml loop_10m --corner ss_cold -j 1` (2026-12-23)
+   still gives, for the 10 ohm crystal, XI 97 mV off XO, a bias drift of -145 % over a record
+   and an op error of 77 % (the servo is released while the bias still moves, item 10); the
+   40 ohm crystal sits at the limiter (item 13). With 1,800 cycles (KQ = 3, scratch) it is no
+   better: XI 67 mV off XO, sink 0.29 uA (0.16 to 0.17 uA in the runs that did settle), op
+   error 71 %. Open: whether the 10 ohm crystal's loop at ss_cold carries a slow oscillation
+   of its own (bias against XI's DC through rhigh), which a run of the bench crystal without
+   twin and servo over a few milliseconds would show. Not fixed at 50 MHz: with KQ = 3
+   (30 ohm) and 1 (10 ohm) over 1,200 and 1,400 cycles neither crystal settled even at tt (bias
+   drift -20 % and -146 % over a record, amplitude 24 % from its equilibrium), so the first
+   cut's KQ = 4 over 2,750 cycles stays, and the 10 ohm crystal at ss_cold still fails to settle.
+   The settling at 50 MHz is bound by ek_reg's slew from its rail (item 11), not by the envelope.
+
+10. **The servo released while the bias still moved left XI 0.1 to 0.2 V off XO.** (50 MHz
+    10 ohm, ss_cold, release at 20 us: 114 mV, relaxing over XI's 100 us RC.) Cause: XO's DC
+    moves at once with the bias, XI's only through rhigh. Fix: the servo holds XI on XO until
+    n_free = 100 cycles (10 MHz) before the state is taken; the natural offset is a few mV (-0.005 to
+    +0.06 mV at tt now).
+
+11. **Neither a higher start amplitude nor initial conditions on VC and DET shortened the
+    settling at 50 MHz.** With VPP_START = 0.39 (the old 0.36 started 13 to 15 % under the set
+    amplitude: 0.2975 against 0.3456 V at 10 MHz ss_cold, 0.335 against 0.394 V at tt) and
+    `.ic` VC = 0.30 V, DET = REP (the pair's balance, 0.4128 V at ss_cold: the steady DET is
+    within 2 mV of REP at tt and ss_cold), DET still dips by 14 mV in the first microsecond (the
+    detector's coupling capacitor starts from the operating point) and drives VC back towards
+    the rail; the amplitude then overshoots by 7 % and decays at the envelope's own pole
+    (5,000 1/s at 50 MHz): 200 us with KQ = 1. Kept: VPP_START = 0.39 (starts 8 % under the set
+    amplitude at 10 MHz tt, 1 % over at 50 MHz ss_cold; about 7 % under at 10 MHz ss_cold,
+    scaled from the 0.36 start); dropped: the `.ic` on VC and DET. Not fixed: the 50 MHz 10 ohm crystal
+    needs more than 1,400 cycles to settle at ss_cold.
+
+12. **Shorter open-loop and cross-check records moved the margin by 8 degrees.** With the
+    10 MHz records cut from 400 to 350 cycles (eps runs 150 to 120, the closed-loop step 250 to
+    150), pm_low_esr went from 81.6 to 89.9 degrees at tt (pm_env unchanged at 86.0) and the
+    step's measured overshoot read 54 % over a record of 0.1/w_c. Cause: the 10 ohm crystal's
+    L crosses over at 1.9/T (T the record), where the fitted tail (XI's DC through rhigh, seen
+    by the detector) still weighs; the cross-check's last ten cycles are not its final value.
+    Fix: the records stay at 400, 150 and 250 cycles at 10 MHz; the cost cut comes from step 1
+    only.
+
+13. **ss_cold, highest-ESR crystals: the regulator sits on its limiter (circuit, not bench).**
+    10 MHz 40 ohm: VC0 = 0.815 V (the pair's output at its rail), ek_reg's sink 0.453 uA, G(0)
+    0.13 uA/V (62 uA/V at tt), L(0) = 0.030, and the amplitude stops at 0.295 Vpp, under the
+    set point (the 10 ohm crystal settles at 0.3456 Vpp) and under the 0.3 V window; 50 MHz
+    30 ohm: VC0 = 0.798 V, sink 1.46 uA, L(0) = 0.17, 0.3005 Vpp. The limiter (MLIM on MSD,
+    fed by MPS and, at 50 MHz, MPSX) gives, with HOLD high (operating point of ek_reg alone):
+    0.895 uA (10 MHz) and 2.78 uA (50 MHz) at tt, 0.454 and 1.47 uA at ss_cold: it falls by
+    half from tt to ss_cold (rhigh at its high corner in a beta multiplier, I ~ 1/R^2, and the
+    cold mobility), whereas the 40 ohm crystal's steady bias falls only from 0.675 uA (tt) to
+    about 0.53 uA (ss_cold, from K_i/p_e = 0.33 V per e-fold of bias at the limiter and 0.05 V
+    missing). The architecture asks for a limiter (start bias) of 1.5 to 2 times the worst
+    crystal's steady bias at every corner; at tt it is 1.33 (10 MHz) and 1.57 (50 MHz), at
+    ss_cold under 1. Proposed fix (ek_reg is not this bench's to edit): XMPS 3u -> 6u and
+    XMPSX 9u -> 18u (l = 1u): limiter 1.55 / 4.43 uA at tt, 0.81 / 2.30 uA at ss_cold, 1.45 /
+    4.20 uA at ss_hot, 2.95 / 8.49 uA at ff_hot (10 / 50 MHz; 50 MHz gains only 1.6 times, MPSX
+    and its switch XMSX run out of headroom). On a scratch copy of the cells, 10 MHz 40 ohm at
+    ss_cold (steps 1 to 5 of this bench): VC0 = 0.369 V, sink 0.532 uA, 0.340 Vpp, L(0) = 30,
+    pm 81.7 degrees (envelope part 90.1), op error 1.3 %, bias drift 2.2 % over a record; 50 MHz
+    30 ohm at ss_cold: off the limiter too (VC0 = 0.470 V, sink 1.84 uA against 2.30, 0.329 Vpp,
+    L(0) = 11.4), but its op error is 14.8 % (XI 79 mV off XO: step 1 not settled), so no margin
+    is established there. The
+    start bias under HOLD rises by the same factor (50 MHz tt: 32 x 4.43 = 142 uA against the
+    architecture's 70 to 95 uA), so the spread of the limiter over corners (x 0.5 from tt to
+    ss_cold) is the real fault: a limiter current with less spread would serve both.
+
+14. **ss_cold, 50 MHz 10 ohm: a real margin of 32 degrees.** Settled for longer (op error
+    0.37 %, bias drift 2.9 % over a record), the loop crosses over at 3.2 Mrad/s with 32 degrees
+    (pm_tran 30, the envelope-only product 45 degrees at 273 krad/s); at tt the same crystal
+    gives 79 degrees at 2.4 Mrad/s (env 54 degrees at 387 krad/s). The crossover lies far above
+    ek_reg's output pole (333 krad/s at ss_cold) on the direct path (a bias change moves XO's
+    DC, XO moves XI's through C_0, the peak detector reads XI's DC as amplitude), and at
+    ss_cold the detector's own pole (3.6 Mrad/s against 6.0 at tt) adds 40 degrees of lag there.
+    The envelope part alone is short too: L(0) = 77 with ek_reg's pole under the crossover.
+
+15. **The cost target of 7 CPU-minutes a run is not met.** Cause: of the first cut's cost, step 1
+    was 45 to 50 %; the open-loop and cross-check records cannot be shortened without moving
+    the figure (item 12), nor run at T/50 (item 8), and at 50 MHz the settling is bound by
+    ek_reg's slew from its rail (items 9, 11). What was cut: step 1 at T/50 and, at 10 MHz,
+    1,200 cycles a crystal instead of 1,500 (KQ per crystal, servo released 100 cycles before
+    the end). Measured by `signoff sim signoff/ermkick.toml loop_Xm --corner tt -j 1`
+    (2026-12-23), the two crystals as two processes:
+
+    | bench, tt | transient points, all runs | sim_cpu_s | wall | pm_deg (first cut) |
+    |---|---|---|---|---|
+    | loop_10m, first cut | about 668,000 (from its run lengths) | 825 s | 467 s | 81.66 |
+    | loop_10m, now | 466,000 | 586 s | 328 s | 81.56 (pm_high_esr 94.3, was 95.7) |
+    | loop_50m, first cut | about 1,144,000 (from its run lengths) | 1,138 s | 599 s | 79.43 |
+    | loop_50m, now | 881,000 | 1,150 s | 627 s | 79.48 (pm_high_esr 99.2, was 104.0) |
+
+    sim_cpu_s is the summed wall time of the ngspice runs and follows the machine's load: the
+    50 MHz run now took 1.30 ms a point against 0.99 ms in the first cut's run (load average
+    about 5 on 8 cores), so its 23 % fewer points did not show. Fix proposed, not made: the
+    open-loop records on the twin crystal too (K_i and p_e scale with KQ exactly, the direct
+    path does not), which needs the fitted tail split into its envelope and direct parts and
+    its own check against the bench crystal.

@@ -126,7 +126,7 @@ Start-up answers within 0.015 cycles of the closed forms (20 ln 10 = 46.052 and
   integral, a median window that shrinks at the ends (errors 7e-5 at 8 points a cycle, 1e-9 at
   100).
 
-## For the lead
+## Notes for the benches that use the extractor
 
 - `.gitignore` has `*.raw`, which ignores `tests/cases/*.raw`; the tests fail without them
   ("run tests/cases/make_cases.py"). Either add `!tests/cases/*.raw` to `.gitignore`, or let CI

@@ -1,7 +1,7 @@
 # Regulator loop bench (benches/loop.py): failures met
 
-Design notes of the loop bench, for the lead's `doc/failures.md`. Each: what failed, its cause,
-its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the helper's run folder.
+Design notes of the loop bench, merged into `doc/failures.md`. Each: what failed, its cause,
+its fix. Runs at tt (1.2 V, 27 C) unless said, outside signoff unless said (scratch decks).
 
 1. **Restart from a saved state stopped at the first step ("timestep too small", 1.2e7 A in the
    crystal's inductor).** Cause: the `.ic` list forced both ends of L_m (XI and the crystal's
@@ -17,7 +17,7 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
    Fix: none needed in the bench (the settling run forgets its start), but runs are compared by
    their settled state, never by their first microseconds.
 
-3. **"Steady state" after the lead's 200-cycle settling was not steady.** The envelope was within
+3. **"Steady state" after a 200-cycle settling was not steady.** The envelope was within
    1 % after 200 cycles at 10 MHz, but the bias still moved by 20 % over the next 500 us (tt,
    40 ohm). Cause: XI's DC follows XO's only through ek_amp's rhigh (11 MOhm) in 40 to 100 us,
    and the loop settles with 1/w_c, or, with the regulator near its limiter (40 ohm at 10 MHz
@@ -53,7 +53,7 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
    (10 MHz) to 2,000 (50 MHz) crystal cycles even with the twin crystal and the servo, and each
    crystal needs four open-loop runs of 150 to 750 cycles. Measured at tt: 10 MHz 7 min wall,
    12 min CPU; 50 MHz 11 min wall, 20 min CPU (two crystals side by side). Fix: none within the
-   method; the lead's `minutes = 20` holds.
+   method; the configuration's `minutes = 20` holds.
 
 8. **Open-loop runs at T/50 spoilt the loop gain (10 MHz, tt).** With every run at 50 steps a
    cycle the bench ran in 416 s instead of 825 s, but the ramp fit's residual rose from 0.8 to
@@ -78,7 +78,15 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
    release at 25 us, a 35 us oscillation with XI up to 214 mV off XO and the amplitude from
    0.31 to 0.356 V went on to the end of the run. Fix at 10 MHz: KQ per crystal (SETTLE), 8 for
    the 40 ohm crystal, 3 for the 10 ohm one (with KQ = 2 the 10 ohm twin at ss_cold settled
-   smoothly: sink current 0.159 uA, XI 25 mV off XO at 150 us). Not fixed at 50 MHz: with KQ = 3
+   smoothly: sink current 0.159 uA, XI 25 mV off XO at 150 us). But 1,200 cycles are too few
+   at ss_cold: `signoff sim signoff/ermkick.toml loop_10m --corner ss_cold -j 1` (2026-12-23)
+   still gives, for the 10 ohm crystal, XI 97 mV off XO, a bias drift of -145 % over a record
+   and an op error of 77 % (the servo is released while the bias still moves, item 10); the
+   40 ohm crystal sits at the limiter (item 13). With 1,800 cycles (KQ = 3, scratch) it is no
+   better: XI 67 mV off XO, sink 0.29 uA (0.16 to 0.17 uA in the runs that did settle), op
+   error 71 %. Open: whether the 10 ohm crystal's loop at ss_cold carries a slow oscillation
+   of its own (bias against XI's DC through rhigh), which a run of the bench crystal without
+   twin and servo over a few milliseconds would show. Not fixed at 50 MHz: with KQ = 3
    (30 ohm) and 1 (10 ohm) over 1,200 and 1,400 cycles neither crystal settled even at tt (bias
    drift -20 % and -146 % over a record, amplitude 24 % from its equilibrium), so the first
    cut's KQ = 4 over 2,750 cycles stays, and the 10 ohm crystal at ss_cold still fails to settle.
@@ -87,7 +95,7 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
 10. **The servo released while the bias still moved left XI 0.1 to 0.2 V off XO.** (50 MHz
     10 ohm, ss_cold, release at 20 us: 114 mV, relaxing over XI's 100 us RC.) Cause: XO's DC
     moves at once with the bias, XI's only through rhigh. Fix: the servo holds XI on XO until
-    N_FREE = 100 cycles before the state is taken; the natural offset is a few mV (-0.005 to
+    n_free = 100 cycles (10 MHz) before the state is taken; the natural offset is a few mV (-0.005 to
     +0.06 mV at tt now).
 
 11. **Neither a higher start amplitude nor initial conditions on VC and DET shortened the
@@ -97,8 +105,9 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
     within 2 mV of REP at tt and ss_cold), DET still dips by 14 mV in the first microsecond (the
     detector's coupling capacitor starts from the operating point) and drives VC back towards
     the rail; the amplitude then overshoots by 7 % and decays at the envelope's own pole
-    (5,000 1/s at 50 MHz): 200 us with KQ = 1. Kept: VPP_START = 0.39 (lands 7 to 9 % under the
-    set amplitude); dropped: the `.ic` on VC and DET. Not fixed: the 50 MHz 10 ohm crystal
+    (5,000 1/s at 50 MHz): 200 us with KQ = 1. Kept: VPP_START = 0.39 (starts 8 % under the set
+    amplitude at 10 MHz tt, 1 % over at 50 MHz ss_cold; about 7 % under at 10 MHz ss_cold,
+    scaled from the 0.36 start); dropped: the `.ic` on VC and DET. Not fixed: the 50 MHz 10 ohm crystal
     needs more than 1,400 cycles to settle at ss_cold.
 
 12. **Shorter open-loop and cross-check records moved the margin by 8 degrees.** With the
@@ -122,7 +131,18 @@ its fix. Runs by hand at tt (1.2 V, 27 C) unless said; scratch decks in the help
     about 0.53 uA (ss_cold, from K_i/p_e = 0.33 V per e-fold of bias at the limiter and 0.05 V
     missing). The architecture asks for a limiter (start bias) of 1.5 to 2 times the worst
     crystal's steady bias at every corner; at tt it is 1.33 (10 MHz) and 1.57 (50 MHz), at
-    ss_cold under 1. Proposed fix for ek_reg (the lead's): see the report.
+    ss_cold under 1. Proposed fix (ek_reg is not this bench's to edit): XMPS 3u -> 6u and
+    XMPSX 9u -> 18u (l = 1u): limiter 1.55 / 4.43 uA at tt, 0.81 / 2.30 uA at ss_cold, 1.45 /
+    4.20 uA at ss_hot, 2.95 / 8.49 uA at ff_hot (10 / 50 MHz; 50 MHz gains only 1.6 times, MPSX
+    and its switch XMSX run out of headroom). On a scratch copy of the cells, 10 MHz 40 ohm at
+    ss_cold (steps 1 to 5 of this bench): VC0 = 0.369 V, sink 0.532 uA, 0.340 Vpp, L(0) = 30,
+    pm 81.7 degrees (envelope part 90.1), op error 1.3 %, bias drift 2.2 % over a record; 50 MHz
+    30 ohm at ss_cold: off the limiter too (VC0 = 0.470 V, sink 1.84 uA against 2.30, 0.329 Vpp,
+    L(0) = 11.4), but its op error is 14.8 % (XI 79 mV off XO: step 1 not settled), so no margin
+    is established there. The
+    start bias under HOLD rises by the same factor (50 MHz tt: 32 x 4.43 = 142 uA against the
+    architecture's 70 to 95 uA), so the spread of the limiter over corners (x 0.5 from tt to
+    ss_cold) is the real fault: a limiter current with less spread would serve both.
 
 14. **ss_cold, 50 MHz 10 ohm: a real margin of 32 degrees.** Settled for longer (op error
     0.37 %, bias drift 2.9 % over a record), the loop crosses over at 3.2 Mrad/s with 32 degrees

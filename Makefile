@@ -97,5 +97,5 @@ test: setup netlist-check rtl-test rtl-cosim pytest signoff
 
 # The main job: the 10 MHz 40 ohm wake at typical, its figures and doc/startup_10m_r40.png.
 demo: setup
-	$(PY) benches/startup.py --range 10m --esr 40 | tee build/demo_startup_10m_r40.txt
+	set -o pipefail; $(PY) benches/startup.py --range 10m --esr 40 | tee build/demo_startup_10m_r40.txt
 	$(PY) benches/plot_startup.py build/bench/startup_10m_r40_tt doc/startup_10m_r40.png

@@ -55,7 +55,32 @@ failures = 0. The Verilog-A model is not built (its rows are pending). The ek_dr
 printed with the opposite sign by these runs (the probe's sign, since corrected in the bench); the
 amplitudes 10 to 12 cycles after the release were read again from the same runs' raw files by
 the bench's own measurement once that figure was added.
-Start-up equals the release in all four: the crystal lands above 90 % and stays there.
+Start-up equals the release in all four: the crystal lands above 90 % and stays there. `make demo`
+(2026-12-23, after these runs) gave the 10 MHz 40 ohm figures again to the last digit (214.164
+cycles, 0.38176 Vpp, 28.3075 uW, 11.8959 nJ) and made the plot below.
+
+### At the corners (first full sign-off run)
+
+From the CI runs of commits e179f14 and 37effa8 (`bash .ci/run` on a clean clone, empty HOME,
+2026-12-23; both gave the same figures; the second ended SIGNOFF OPEN in 83 minutes on 8 cores,
+with one more start-up run on the machine for 40 of them; the first took 77.5 minutes). Start-up
+in cycles / steady amplitude in Vpp; "none" is a run that gave no figure, with its cause in
+`signoff/pending`.
+
+| corner | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm |
+|---|---|---|---|---|
+| tt | 65.4 / 0.392 | 214.2 / 0.382 | 77.9 / 0.391 | 205.8 / 0.382 |
+| ss_cold (1.14 V, -20 C) | 65.5 / 0.346 | 214.5 / 0.271 (under 0.3) | 78.0 / 0.343 | none: the steady run does not settle (regulator on its limit) |
+| ss_hot (1.14 V, 85 C) | 65.5 / 0.398 | 214.4 / 0.348 | 78.2 / 0.395 | none: the steady window needs more than 3,200 cycles |
+| ff_hot (1.26 V, 85 C) | none: the crystal stops (ek_drv's off-state leakage, 230 nA, lifts XI's DC) | none (the same) | none (the same) | none (the same) |
+
+Loop phase margin: 10 MHz tt 81.6 deg, no figure at ss_cold, ss_hot (the 40 ohm crystal's
+regulator on its limit) and ff_hot (bias still drifting); 50 MHz tt 79.5, ss_hot 80.1, ff_hot 79.2, ss_cold
+no figure (30 ohm on its limit; 10 ohm 31.9 deg). Trim coverage: 79 of 80 runs 0.022 to 0.035 %;
+one (50 MHz ss_cold, sample 6) timed out in its operating point. Ring at the code nearest f_nom:
+drift -466 to +588 ppm/C, supply -0.003 to +0.023 %/mV, settling within 0.03 %, error at a wake
+after +-30 mV or +-15 C -0.25 to +0.81 % (second review, case 1). The CI run's own table is
+`build/signoff/ermkick/spec/table.md`.
 
 ![10 MHz 40 ohm wake at typical](doc/startup_10m_r40.png)
 

@@ -76,7 +76,9 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
 - **No RANGE fingers in ek_drv.** Its output devices are sized for 30 ohm, the 50 MHz bound, and
   serve both ranges (the 10 MHz bound is 100 ohm). Switching fingers would need about 20 more
   transistors in every simulated cycle; the cost of the larger gates at 10 MHz is about 1.4 pJ a
-  cycle, 3 % of the injection's energy.
+  cycle, 3 % of the injection's energy. Their off-state leakage is the cut's fault at ff_hot:
+  230 nA into each pin at 85 C (2.3 nA at tt), which ek_amp's 11 MOhm self-bias cannot hold
+  (signoff/pending, drv_leakage).
 - **RANGE in ek_amp also sets the bias mirror** (8 at 10 MHz, 32 at 50 MHz), so that the
   regulator's sink spans 0.1 to 3 uA over both ranges.
 - **ek_sq has no RANGE pin**: its first stage is sized for 50 MHz and its current (about 6 uA at

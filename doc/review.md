@@ -3,11 +3,12 @@
 The faults of the plan's design review (R1 to R12, "ermkick design review of the plan") and the
 four cases of the second review (C1 to C4, written up in `doc/design_review.rst`): for each, the
 run or test that shows what ermkick does about it, its result now, and the run's name. Runs named
-`signoff sim ... BENCH --corner tt` were made on 2026-12-23 with the schematic netlists of this
-commit's parent cut (estimated wire-load capacitors, no layout); their folders are
-`build/signoff/ermkick.sim.BENCH/spec/BENCH/tt/`. Figures at the other corners come from the CI
-run (`make test`, `signoff run signoff/ermkick.toml`), whose table is in
-`build/signoff/ermkick/spec/table.md`; they were not read for this table unless a row says so.
+`signoff sim ... BENCH --corner tt` were made on 2026-12-23 with the schematic netlists of the
+design as committed (estimated wire-load capacitors, no layout; the cells have not changed since
+those runs); their folders are `build/signoff/ermkick.sim.BENCH/spec/BENCH/tt/`. Figures at the
+other corners come from the full sign-off run of CI on commit e179f14 (`bash .ci/run` on a clean
+clone, 2026-12-23; summary in the README, "At the corners"); only the figures a row quotes were
+read from it.
 
 ## Findings of the plan's review
 
@@ -19,7 +20,7 @@ run (`make test`, `signoff run signoff/ermkick.toml`), whose table is in
 | R4 | `drv_run_na`: ek_drv's supply current over the wake record's last 100 cycles (RUN). | 7.0 nA at 10 MHz tt (leakage of the tri-stated driver; printed as -7.04 by the runs before the sign of the probe was corrected). | as R2 |
 | R5 | SLEEP falling during CAL. | Waits for CAL (signoff/pending fault_R5). | none |
 | R6 | Wake right after ASLEEP. | Waits for DAMP (signoff/pending fault_R6). | none |
-| R7 | `lambda` (4/pi times the driver's high level over the steady peak voltage across the crystal) at every corner; VSET = VDD/k from matched resistors, rail-to-rail drive. | tt: 3.76 (10 MHz, 40 ohm), 3.74 (10 ohm); 50 MHz: 3.73 (10 ohm), 3.77 (30 ohm). Other corners: CI run. | as R2 |
+| R7 | `lambda` (4/pi times the driver's high level over the steady peak voltage across the crystal) at every corner; VSET = VDD/k from matched resistors, rail-to-rail drive. | tt: 3.76 (10 MHz, 40 ohm), 3.74 (10 ohm); 50 MHz: 3.73 (10 ohm), 3.77 (30 ohm). CI run: 3.52 to 3.90 at ss_cold and ss_hot, except 3.09 for 10 MHz 40 ohm at ss_cold, whose amplitude is on the limiter (0.271 Vpp); no figure at ff_hot (drv_leakage). | as R2 |
 | R8 | Ring on its own regulated rail; ring bench (`benches/ring.py`) prints the frequency shift for 10 mV, 30 mV, 2 C and 15 C steps. | Supply: within 0.01 %/mV at tt. Temperature: -50 to -160 ppm/C at tt, up to 624 ppm/C at ss_cold: over the 200 ppm/C budget at the hot and cold corners (signoff/pending fault_R8). The search at a coarse boundary waits for CAL. | `benches/ring.py --range 10m|50m` by hand with each corner's nominal models, 2026-12-23 (doc/notes/ek_ring.md); CI: ring_10m, ring_50m |
 | R9 | The logic's bench: every transition, SLEEP pulses in every state, NINJ = 0, no valid trim. | Pass, 22 cases, failures = 0. CAL's time-outs wait for CAL (fault_R9). | `make rtl-test` |
 | R10 | Crystal ring-down bench with the start-up benches' settings (trap, reltol 1e-3, chgtol 1 pC, step T/100); start-up benches print their run times and steps a second. | Q within 0.068 % of the model's (limit 2 %). Steady run 1,200 cycles (10 MHz, after an 800-cycle pre-run at Q/20 and T/50) and 3,200 cycles (50 MHz; over the plan's 2,500: the regulator's recovery from HOLD, signoff/pending reg_bumpless_hold). 290 to 320 steps a second. | `signoff sim signoff/ermkick.toml ringdown --corner tt`; start-up runs as R2 |

@@ -56,7 +56,7 @@ WAKE_STALL_S = 0.5e-6     # room for a stall after EN (ff_hot, 50 MHz: one perio
 
 def running(header, netlist, rng, wd, vdd, sim, codes, fguess, name):
     lines = rt.deck_head_running(header, netlist, rng, f"ek_ring running starts, {rng}")
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+    ctrl = [rt.options(sim)]
     ctrl += rt.tran_running(rng, sim, codes, name, fguess, skip=sim["skip"])
     rt.run_deck(lines, ctrl, name, wd)
     return rt.running_freqs(wd, name, codes, vdd, skip=sim["skip"])
@@ -78,9 +78,7 @@ def main():
     a = ap.parse_args()
     rng = a.range
     t_start = time.time()
-    c = eklib.corner()
-    wd = eklib.workdir(f"ring_{rng}_{c['name']}")
-    header, netlist = eklib.header(wd), eklib.cells(wd, ["ek_ring"])
+    c, wd, header, netlist = rt.bench_setup("ring", rng)
     f_nom = rt.F_NOM[rng]
     vdd, temp = c["vdd"], c["temp"]
     sim = SIM_RANGE[rng]
@@ -113,7 +111,7 @@ def main():
         if T_MIN_C <= temp + d <= T_MAX_C:
             runs.append((f"t{d:+.0f}", vdd, temp + d))
     lines = rt.deck_head_running(header, netlist, rng, f"ek_ring shifts at code {k0}, {rng}")
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+    ctrl = [rt.options(sim)]
     for j, (nm, v, t) in enumerate(runs):
         if v != vdd or (j > 0 and runs[j - 1][1] != vdd):
             ctrl += [f"alterparam vdd={v}", "reset"]
@@ -137,7 +135,7 @@ def main():
     lines = rt.deck_head(header, netlist, rng, f"ek_ring wake at code {k0}, {rng}")
     tmax = 1.0 / f_nom / sim["steps_per_period"]
     tstop = rt.T_EN + (WAKE_PERIODS + 1.5) / (GUESS_MARGIN * fk) + WAKE_STALL_S
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}", f"alter vcode dc={k0}",
+    ctrl = [rt.options(sim), f"alter vcode dc={k0}",
             f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}", "wrdata tran_wake.dat v(rinj) i(vd)"]
     rt.run_deck(lines, ctrl, "wake", wd)
     t, v, i = rt.read_wave(wd / "tran_wake.dat")
@@ -151,7 +149,7 @@ def main():
     i_on = -float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) - IREF
     lines = [l if not l.startswith("VEN ") else "VEN EN 0 0" for l in rt.deck_head(header, netlist, rng,
                                                                                   f"ek_ring asleep, {rng}")]
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}", f"alter vcode dc={k0}",
+    ctrl = [rt.options(sim), f"alter vcode dc={k0}",
             f"tran {1 / f_nom / 50:.4e} {10 / f_nom:.4e}", "wrdata tran_sleep.dat v(rinj) i(vd)"]
     rt.run_deck(lines, ctrl, "sleep", wd)
     ts, vs, is_ = rt.read_wave(wd / "tran_sleep.dat")

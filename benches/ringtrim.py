@@ -95,6 +95,20 @@ def deck_head(header, netlist, rng, title):
             "CL2 RCNT 0 10f"]
 
 
+def options(sim):
+    """The .option line of a simulation setting: method, reltol and any further options
+    (sim["options"], e.g. the start-up benches' chgtol)."""
+    return " ".join([f"method={sim['method']}", f"reltol={sim['reltol']}"]
+                    + ([sim["options"]] if sim.get("options") else []))
+
+
+def bench_setup(kind, rng):
+    """A ring command bench's start: its corner, run folder, model header and ek_ring netlist."""
+    c = eklib.corner()
+    wd = eklib.workdir(f"{kind}_{rng}_{c['name']}")
+    return c, wd, eklib.header(wd), eklib.cells(wd, ["ek_ring"])
+
+
 def tran_lines(rng, sim, ncycles, tag, fguess=None):
     """Control lines of one transient from EN low; RINJ written to tran_<tag>.dat."""
     f_nom = F_NOM[rng]
@@ -160,7 +174,7 @@ def dc_sweep(header, netlist, rng, wd, vdd, sim):
     lines = deck_head(header, netlist, rng, f"ek_ring DC code sweep, {rng}")
     # EN high from the start for the DC analysis
     lines = [l if not l.startswith("VEN ") else f"VEN EN 0 {{vdd}}" for l in lines]
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}",
+    ctrl = [options(sim),
             "dc vcode 0 4095 1",
             "wrdata dc.dat i(vd) v(xdut.p)"]
     run_deck(lines, ctrl, "ring_dc", wd)
@@ -181,7 +195,7 @@ def tran_codes(header, netlist, rng, wd, vdd, sim, codes, name, fguess=None, ncy
     """Steady frequency of each code by a full transient from EN rising (one ngspice run)."""
     lines = deck_head(header, netlist, rng, f"ek_ring transients, {rng}")
     ncyc = ncycles or (skip + meas + 6)
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+    ctrl = [options(sim)]
     for j, c in enumerate(codes):
         ctrl.append(f"alter vcode dc={int(c)}")
         fg = None if fguess is None else fguess[j]

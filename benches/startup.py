@@ -223,7 +223,7 @@ def main():
     import ringtrim
     t0 = time.time()
     tr = ringtrim.find_code(f_ss, rng, files["header"], files["cells"], wd / "trim",
-                            sim=dict(method="trap", reltol=f"{RELTOL} chgtol={CHGTOL}"))
+                            sim=dict(method="trap", reltol=RELTOL, options=f"chgtol={CHGTOL}"))
     emit("trim_code", tr["code"], "{:d}")
     emit("trim_error_pct", tr["err_pct"])
     emit("trim_run_s", time.time() - t0)

@@ -91,14 +91,14 @@ def transients(header, netlist, rng, wd, vdd, sim, codes, fguess, name):
     short for its periods (its frequency below the guess) runs again, sized 20 % lower."""
     skip = sim["skip"]
     lines = rt.deck_head_running(header, netlist, rng, f"ek_ring running starts, {rng}")
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+    ctrl = [rt.options(sim)]
     ctrl += rt.tran_running(rng, sim, codes, name, fguess, skip=skip)
     rt.run_deck(lines, ctrl, name, wd)
     f = rt.running_freqs(wd, name, codes, vdd, skip=skip, strict=False)
     short = [j for j in range(len(codes)) if not np.isfinite(f[j])]
     if short:
         RERUNS.extend(int(codes[j]) for j in short)
-        ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+        ctrl = [rt.options(sim)]
         ctrl += rt.tran_running(rng, sim, [codes[j] for j in short], name + "_rerun",
                                 [0.8 * fguess[j] for j in short], skip=skip)
         rt.run_deck(lines, ctrl, name + "_rerun", wd)
@@ -115,9 +115,7 @@ def main():
     a = ap.parse_args()
     rng = a.range
     t_start = time.time()
-    c = eklib.corner()
-    wd = eklib.workdir(f"trim_{rng}_{c['name']}")
-    header, netlist = eklib.header(wd), eklib.cells(wd, ["ek_ring"])
+    c, wd, header, netlist = rt.bench_setup("trim", rng)
     f_nom = rt.F_NOM[rng]
     vdd = c["vdd"]
     sim = SIM_RANGE[rng]
@@ -131,7 +129,7 @@ def main():
     # I^0.83; ss_cold: I^0.99), and run again if it was too short
     ends = [0, 4095]
     lines = rt.deck_head_running(header, netlist, rng, f"ek_ring running starts, ends, {rng}")
-    ctrl = [f"method={sim['method']} reltol={sim['reltol']}"]
+    ctrl = [rt.options(sim)]
     ctrl += rt.tran_running(rng, sim, [0], "ends", [F_LOW_END * f_nom], skip=sim["skip"])
     n_per = sim["skip"] + rt.RUN_MEAS
     tmax = 1.0 / f_nom / sim["steps_per_period"]

@@ -26,9 +26,11 @@ crystal cycles, for a 10 MHz or a 50 MHz crystal. The method is precisely timed 
 ## Results
 
 Typical corner (tt: 1.20 V, 27 C), schematic netlists with estimated wire loads, logic through
-d_cosim. Runs: `signoff sim signoff/ermkick.toml BENCH --corner tt -j 1`, 2026-12-23 (folders
-`build/signoff/ermkick.sim.BENCH/`). The other corners and the mismatch draws are judged by the CI
-run (`make test`); what fails there stands in `signoff/pending`.
+d_cosim. Made by `signoff sim signoff/ermkick.toml BENCH --corner tt -j 1` (2026-12-23; folders
+`build/signoff/ermkick.sim.BENCH/`) and again, to the last digit, by the last sign-off run: CI
+(`bash .ci/run`) on a clean clone of commit 37effa8, 2026-12-23, SIGNOFF OPEN, whose table is
+`build/signoff/ermkick/spec/table.md`. The other corners and the mismatch draws are in the next
+table; what fails there stands in `signoff/pending`.
 
 | figure | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm | limit |
 |---|---|---|---|---|---|
@@ -51,10 +53,9 @@ run (`make test`); what fails there stands in `signoff/pending`.
 
 Other rows at tt: phase margin of the regulator's loop, smaller of the lowest- and highest-ESR crystal, 81.6 deg (10 MHz) and 79.5 deg (50 MHz), limit 45 (`signoff sim ... loop_Xm --corner tt -j 1`, 328 s and 627 s wall, 9.8 and 19 CPU-minutes); ring trim coverage 0.026 to 0.027 % (10 and 50 MHz, two mismatch draws each, limit 0.1 %; `signoff sim ... trim_Xm --corner tt --samples 2 -j 1`, 54 to 68 s a run);
 crystal ring-down Q error 0.068 % (limit 2 %, design review R10); the logic's bench 22 cases,
-failures = 0. The Verilog-A model is not built (its rows are pending). The ek_drv currents were
-printed with the opposite sign by these runs (the probe's sign, since corrected in the bench); the
-amplitudes 10 to 12 cycles after the release were read again from the same runs' raw files by
-the bench's own measurement once that figure was added.
+failures = 0. The Verilog-A model is not built (its rows are pending). The ek_drv currents and the
+amplitudes 10 to 12 cycles after the release are the sign-off run's (the `signoff sim` runs
+preceded those two figures' final form).
 Start-up equals the release in all four: the crystal lands above 90 % and stays there. `make demo`
 (2026-12-23, after these runs) gave the 10 MHz 40 ohm figures again to the last digit (214.164
 cycles, 0.38176 Vpp, 28.3075 uW, 11.8959 nJ) and made the plot below.

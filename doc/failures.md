@@ -28,6 +28,9 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | The 50 MHz pre-run (crystal Q/4) never settled: its envelope swung +-3.5 % with a period of about 1,000 cycles. | With the crystal's envelope four times faster the regulator's loop crossed over near its OTA pole and rang. | At 50 MHz no pre-run: the computed motional current lies within 1 % of the settled one (typical). |
 | The 50 MHz steady runs (1,200 cycles) never held 1 % over 1,000 cycles: 10 ohm drifted 9.9 %, 30 ohm 1.5 %. | The run starts with the logic's wake: HOLD puts the amplifier at its start bias (4 to 5 times the 10 ohm crystal's need) and the regulator's output at its upper rail; after RUN the amplitude overshoots by 14 % (10 ohm), the regulator sits at its lower limit, and the crystal sheds the excess at its own rate. | Steady run of 3,200 cycles at 50 MHz; the designer's fix, a regulator that keeps its last output through HOLD (bumpless hand-over), is listed in signoff/pending. |
 | A trim run (50 MHz, ss_cold, mismatch sample 6) had not finished after its 10 minutes (CI run). | The operating point of one calibration code failed (dynamic and true gmin stepping and source stepping, singular matrix on the DAC resistors' inner nodes), and ngspice's fallback transient operating point did not end. | Not fixed in this cut: listed in signoff/pending (trim_50m); the other 39 runs of the row give 0.022 to 0.035 %. |
+| `landing` (amplitude at release over steady) read 1.11 to 1.24 where the plots showed about 1.0 a few cycles later (tt start-up runs). | The driver leaves XI at VDD and XO at VSS; the first cycles' peak-to-peak at XI carries the pins' DC return through RESTORE (6 cycles at 10 MHz, 10 at 50 MHz). | A second figure, `landing_c10`, 10 to 12 cycles after the release (0.97 to 1.08 at tt); `landing` kept as the specification's first whole cycle. |
+| `drv_run_na` printed -7 nA for ek_drv's current in RUN. | VPDRV runs from VDD to the driver's supply, so its current is positive into the driver; the bench negated it. | The sign dropped; the CI run prints 6.7 to 7.1 nA at tt. |
+| The trim search of the start-up benches first got chgtol by writing it into the reltol string. | ringtrim built its option line from method and reltol only. | ringtrim.options() joins method, reltol and any further options; every ring bench builds its line with it. |
 
 ## Ring (ek_ring) and its benches
 

@@ -15,9 +15,9 @@ read from it.
 | id | run or test | result now | run |
 |---|---|---|---|
 | R1 | Extractor tests `test_burst_release_counts_the_later_crossing`, `test_release_above_level_gives_release_time` (a driven burst above 90 %, a release at 80 %, then growth); start-up benches print the release and start-up times. | Pass (pytest, 28 cases). 10 MHz: start-up equals the release (214.2 cycles, 40 ohm; 65.4, 10 ohm): the crystal lands above 90 %, and no sample before the release counts. | `make pytest`; `signoff sim signoff/ermkick.toml startup_10m_r40 --corner tt` (and r10) |
-| R2 | Start-up benches print `landing` (first whole cycle after the release over steady) and `landing_c10` (10 to 12 cycles after it, the pins off the rails). NINJ = 1.3 N_opt with p from the specification's C_L. | 10 MHz tt: landing 1.11 (40 ohm), 1.24 (10 ohm). 50 MHz: landing 1.21 (10 ohm), 1.17 (30 ohm); 10 to 12 cycles after the release 1.08 and 1.05 (10 MHz: 1.08 and 0.97), read again from the same runs' raw files by the bench's measurement once `landing_c10` was added. Corner landings: CI run. The model's sweep of NINJ and frequency error waits for the model. | startup_10m_r40, startup_10m_r10, startup_50m_r30, startup_50m_r10 at tt |
+| R2 | Start-up benches print `landing` (first whole cycle after the release over steady) and `landing_c10` (10 to 12 cycles after it, the pins off the rails). NINJ = 1.3 N_opt with p from the specification's C_L. | 10 MHz tt: landing 1.11 (40 ohm), 1.24 (10 ohm). 50 MHz: landing 1.21 (10 ohm), 1.17 (30 ohm); 10 to 12 cycles after the release 1.08 and 1.05 (10 MHz: 1.08 and 0.97), as the CI run of 37effa8 printed them. Corner landings: CI run. The model's sweep of NINJ and frequency error waits for the model. | startup_10m_r40, startup_10m_r10, startup_50m_r30, startup_50m_r10 at tt |
 | R3 | RESTORE ties XI to XO through 25 kOhm for 32 ring cycles; benches print `xi_dc_error_mv` 32 cycles after the release. | 10 MHz tt: -10.1 mV (40 ohm), +0.5 mV (10 ohm), within the plan's 20 mV. 50 MHz: +24.5 mV (10 ohm, over the plan's 20 mV: RESTORE's 25 kOhm against about 8 pF is 10 cycles at 50 MHz, and the regulator has just left HOLD) and +13.9 mV (30 ohm). The driver leaves XI at VDD and XO at VSS; the pins return to their bias within about 6 cycles (plot). | as R2 |
-| R4 | `drv_run_na`: ek_drv's supply current over the wake record's last 100 cycles (RUN). | 7.0 nA at 10 MHz tt (leakage of the tri-stated driver; printed as -7.04 by the runs before the sign of the probe was corrected). | as R2 |
+| R4 | `drv_run_na`: ek_drv's supply current over the wake record's last 100 cycles (RUN). | 7.07 and 7.04 nA at 10 MHz tt, 6.83 and 6.73 nA at 50 MHz (leakage of the tri-stated driver; CI run of 37effa8). At ff_hot the same leakage is 230 nA a pin and stops the crystal (drv_leakage). | as R2 |
 | R5 | SLEEP falling during CAL. | Waits for CAL (signoff/pending fault_R5). | none |
 | R6 | Wake right after ASLEEP. | Waits for DAMP (signoff/pending fault_R6). | none |
 | R7 | `lambda` (4/pi times the driver's high level over the steady peak voltage across the crystal) at every corner; VSET = VDD/k from matched resistors, rail-to-rail drive. | tt: 3.76 (10 MHz, 40 ohm), 3.74 (10 ohm); 50 MHz: 3.73 (10 ohm), 3.77 (30 ohm). CI run: 3.52 to 3.90 at ss_cold and ss_hot, except 3.09 for 10 MHz 40 ohm at ss_cold, whose amplitude is on the limiter (0.271 Vpp); no figure at ff_hot (drv_leakage). | as R2 |

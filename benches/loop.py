@@ -225,7 +225,7 @@ class Bench:
             # ek_reg's IBP sinks from a diode equal to ek_amp's MPD
             "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
             "vmr ibd ibr 0",                      # i(vmr): ek_reg's sink current
-            "xsq vdd 0 vdd xi clk ek_sq",
+            "xsq vdd 0 vdd xi xclk clk vdd ek_sq",
             "cclk clk 0 50f"]                     # CLK drives 50 fF
 
     def run(self, text, name):

@@ -24,7 +24,7 @@ def main():
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     st_rec = ekx.read_raw(run / "steady.raw", ["v(xi)"])
     st = ekx.steady(ekx.envelope(st_rec.time, st_rec.trace("v(xi)")))
-    rec = ekx.read_raw(run / "wake.raw", ["v(xi)", "v(xo)", "v(sleep)", "v(xtop.en_drv)", "v(xtop.ibp)",
+    rec = ekx.read_raw(run / "wake.raw", ["v(xi)", "v(xo)", "v(sleep)", "v(xtop.en_drv)", "v(xtop.xcore.ibp)",
                                           "v(xtop.hold)"])
     t = rec.time
     env = ekx.envelope(t, rec.trace("v(xi)"), freq=st.freq)
@@ -56,7 +56,7 @@ def main():
         a.set_ylabel("V")
         a.legend(loc="upper right", fontsize=8)
     m = t < tr + 400 / st.freq
-    ax[3].plot(c(t[m]), rec.trace("v(xtop.ibp)")[m], lw=0.9, label="IBP (amplifier bias gate)")
+    ax[3].plot(c(t[m]), rec.trace("v(xtop.xcore.ibp)")[m], lw=0.9, label="IBP (amplifier bias gate)")
     ax[3].plot(c(t[m]), rec.trace("v(xtop.hold)")[m] / 4, lw=0.8, label="HOLD / 4")
     ax[3].axvline(c(tr), color="tab:orange", lw=0.8)
     ax[3].set_xlabel("crystal cycles from the wake")

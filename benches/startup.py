@@ -131,7 +131,7 @@ def deck(kind, rng, esr, c, files, tstop, tmax, im0, trim_code=None, ninj=0, t_w
         # trapezoidal integration, step at most T/100 (design review R10; ring-down bench)
         f".option method=trap reltol={RELTOL} chgtol={CHGTOL}",
         ".save v(xi) v(xo) i(vdd) v(sleep) v(clk) v(ready) v(xtop.en_drv) v(xtop.hold) v(xtop.restore) i(l.xx.lm)"
-        " v(xtop.rinj) v(xtop.amp_ok) i(v.xtop.vpdrv) i(v.xtop.vpring) v(xtop.ibp) v(xtop.xreg.vc)",
+        " v(xtop.xcore.rinj) v(xtop.amp_ok) i(v.xtop.xcore.vpdrv) i(v.xtop.xcore.vpring) v(xtop.xcore.ibp) v(xtop.xcore.xreg.vc)",
         f".tran {tmax} {tstop} 0 {tmax}",
         ".control",
         "run",
@@ -236,7 +236,7 @@ def main():
     ru = eklib.rusage(log)
     t_wake_run = time.time() - t0
     rec = ekx.read_raw(wd / "wake.raw", ["v(xi)", "v(xo)", "i(vdd)", "v(sleep)", "v(xtop.en_drv)",
-                                         "i(v.xtop.vpdrv)", "v(xtop.restore)"])
+                                         "i(v.xtop.xcore.vpdrv)", "v(xtop.restore)"])
     t = rec.time
     env = ekx.envelope(t, rec.trace("v(xi)"), freq=f_ss)
     tw = ekx.edge_time(t, rec.trace("v(sleep)"), edge="fall", what="SLEEP")
@@ -267,7 +267,7 @@ def main():
     # ek_drv's supply current in RUN: the last 100 cycles of the record
     m = t >= t[-1] - 100 / f_ss
     # (VPDRV runs from VDD to ek_drv's supply: its current is positive into ek_drv)
-    emit("drv_run_na", float(np.mean(rec.trace("i(v.xtop.vpdrv)")[m])) * 1e9)
+    emit("drv_run_na", float(np.mean(rec.trace("i(v.xtop.xcore.vpdrv)")[m])) * 1e9)
     if t_on is not None:
         xo = rec.trace("v(xo)")
         m1 = (t >= t_on) & (t < t_on + 1 / f_ss)

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 90 {}
+B 4 -100 -10 100 110 {}
 L 4 120 10 100 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VDD dir=inout}
 T {VDD} 95 4 0 1 0.2 0.2 {}
@@ -21,7 +21,13 @@ L 4 120 50 100 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=XI dir=inout}
 T {XI} 95 44 0 1 0.2 0.2 {}
 L 4 120 70 100 70 {}
-B 5 117.5 67.5 122.5 72.5 {name=CLK dir=out}
-T {CLK} 95 64 0 1 0.2 0.2 {}
-T {@symname} -60 95 0 0 0.3 0.3 {}
+B 5 117.5 67.5 122.5 72.5 {name=XCLK dir=out}
+T {XCLK} 95 64 0 1 0.2 0.2 {}
+L 4 120 90 100 90 {}
+B 5 117.5 87.5 122.5 92.5 {name=CLK dir=out}
+T {CLK} 95 84 0 1 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=READY dir=in}
+T {READY} -95 24 0 0 0.2 0.2 {}
+T {@symname} -60 115 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}

@@ -12,13 +12,15 @@
 * VDD_DRV and VDD_RING are ek_drv's and ek_ring's supplies, joined to VDD through zero-volt
 * sources that are current probes (a short in the circuit), so benches can read the driver's and
 * the ring's share of the supply current (design review R4: the driver draws nothing in RUN).
+* VPIB is the same kind of probe between ek_reg's bias output and ek_amp's bias input.
 .subckt ermkick_core VDD VSS XI XO CLK XCLK READY RANGE RCNT AMP_OK
 + EN_RING EN_DRV EN_AMP HOLD RESTORE DAMP
 + TC[30] TC[29] TC[28] TC[27] TC[26] TC[25] TC[24] TC[23] TC[22] TC[21] TC[20] TC[19] TC[18] TC[17] TC[16] TC[15] TC[14] TC[13] TC[12] TC[11] TC[10] TC[9] TC[8] TC[7] TC[6] TC[5] TC[4] TC[3] TC[2] TC[1] TC[0]
 + TF[6] TF[5] TF[4] TF[3] TF[2] TF[1] TF[0]
 
 * the crystal's sustaining amplifier: Pierce, C1/C2, RANGE step, damper, RESTORE
-xamp XI XO VDD VSS IBP EN_AMP RESTORE DAMP RANGE ek_amp
+xamp XI XO VDD VSS IBP_AMP EN_AMP RESTORE DAMP RANGE ek_amp
+VPIB IBP IBP_AMP 0
 
 * amplitude regulator and reference: IB into IBP, IREF to the ring, AMP_OK to the logic
 xreg VDD VSS XI EN_AMP HOLD RANGE IBP IREF AMP_OK ek_reg

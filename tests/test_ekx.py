@@ -34,7 +34,9 @@ from ekx import (EkxError, edge_time, envelope, mean_power, read_raw, startup,  
                  steady, supply_energy)
 
 RAW_FILES = ["growing_sine.raw", "growing_sine_negated.raw", "truncated.raw",
-             "burst_release.raw", "steady_drift.raw", "never_settles.raw"]
+             "burst_release.raw", "dip_recover.raw", "steady_drift.raw", "never_settles.raw",
+             "overshoot.raw", "short_ascii.raw", "truncated_ascii.raw", "nan_values.raw",
+             "time_decreasing.raw"]
 
 
 def case(name: str) -> Path:
@@ -64,6 +66,9 @@ def figures(stdout: str) -> dict[str, float]:
 GROWING_CYCLES = mc.G_TAU / mc.T * math.log(10)                       # 20*ln(10) = 46.05
 BURST_CYCLES = (mc.B_TREL - mc.B_TW) / mc.T + mc.B_TAU / mc.T * math.log((1 - mc.B_LAND) / 0.1)
 # = (16 + 60/1.001) + 20*ln(2) = 89.80: 1 - 0.2*exp(-x) = 0.9 at x = ln(0.2/0.1)
+DIP_CYCLES = (mc.D_TREL - mc.D_TW + mc.D_TDIP) / mc.T + mc.D_WDIP / mc.T * math.sqrt(
+    math.log(mc.D_DIP / (mc.D_LAND - 0.9)))
+# = 40 + 150 + 40*sqrt(ln 2.4) = 227.43: 0.95 - 0.12*exp(-y^2) = 0.9 at y = sqrt(ln(0.12/0.05))
 
 
 def growing_energy(t_su: float) -> float:
@@ -204,6 +209,22 @@ def test_release_above_level_gives_release_time():
     assert su.cycles > 70
 
 
+def test_dip_after_release_counts_the_recovery():
+    """Released at 95 %, the envelope dips under 90 % and recovers: the start-up is the last
+    upward crossing, 187 cycles after the release; a first crossing would give the release."""
+    rec = read_raw(case("dip_recover.raw"), ["v(xi)", "v(sleep)", "v(en_drv)"])
+    t_wake = edge_time(rec.time, rec.trace("v(sleep)"), "fall")
+    t_rel = edge_time(rec.time, rec.trace("v(en_drv)"), "fall", after=t_wake)
+    env = envelope(rec.time, rec.trace("v(xi)"))
+    after = env.t0 >= t_rel
+    assert env.vpp[after][0] > 0.9 * mc.VPP                  # above the level at the release
+    assert np.min(env.vpp[after]) < 0.85 * mc.VPP            # then below it
+    su = startup(env, mc.VPP, mc.F, t_wake, t_rel)
+    assert not su.above_at_release
+    assert su.cycles == pytest.approx(DIP_CYCLES, abs=0.1)
+    assert su.cycles - su.release_cycles > 180
+
+
 # --- steady amplitude: a drift that first exceeds, then falls under 1 % per 1,000 cycles --------
 
 def test_steady_window_amplitude_frequency_power():
@@ -302,6 +323,28 @@ def test_wrong_current_sign_fails():
     rec = read_raw(case("growing_sine.raw"), ["i(vdd)"])
     with pytest.raises(EkxError, match="sign"):
         supply_energy(rec.time, mc.VDD, rec.trace("i(vdd)"), mc.G_TW, mc.G_TREL, sign=+1.0)
+
+
+def test_short_ascii_reads_whole():
+    rec = read_raw(case("short_ascii.raw"), ["v(xi)"])
+    assert rec.time.size == 241
+    env = envelope(rec.time, rec.trace("v(xi)"), freq=mc.F)
+    assert np.all(np.abs(env.vpp / mc.VPP - 1) < 1e-3)
+
+
+def test_truncated_ascii_fails():
+    with pytest.raises(EkxError, match="truncated"):
+        read_raw(case("truncated_ascii.raw"), ["v(xi)"])
+
+
+def test_nan_values_fail():
+    with pytest.raises(EkxError, match="non-finite"):
+        read_raw(case("nan_values.raw"), ["v(xi)"])
+
+
+def test_decreasing_time_fails():
+    with pytest.raises(EkxError, match="decreases"):
+        read_raw(case("time_decreasing.raw"), ["v(xi)"])
 
 
 def test_empty_and_missing_files_fail(tmp_path):

@@ -15,17 +15,26 @@ amplitude (about 1e-9 at ngspice's 100 points a cycle).
 
 Cases (10 MHz, steady peak-to-peak VPP = 0.36 V at the gate, as the design point):
   growing_sine.raw         wake, release after 20 cycles, envelope VPP*(1 - exp(-(t - t_w)/tau)),
-                           tau = 40 cycles: 90 % at tau*ln(10) = 92.103 cycles; the DC falls
+                           tau = 20 cycles: 90 % at tau*ln(10) = 46.052 cycles; the DC falls
                            2 mV a cycle for 100 cycles after the release; with supply current
   growing_sine_negated.raw the same v(xi), negated (time and v(xi) only)
   truncated.raw            growing_sine_negated.raw cut within its data
-  burst_release.raw        driven burst of 0.9 Vpp (2.5 times steady) for 60 cycles, released at
-                           80 % that grows back with tau = 20 cycles: 90 % at
-                           76 + 20*ln(2) = 89.863 cycles after the wake (design review R1)
+  burst_release.raw        driven burst of 0.9 Vpp (2.5 times steady) for 60 ring cycles at
+                           1.001 F, released at 80 % that grows back with tau = 20 cycles: 90 %
+                           at 16 + 60/1.001 + 20*ln(2) = 89.803 cycles after the wake (design
+                           review R1)
+  dip_recover.raw          released at 95 %, the envelope dips to 83 % (a Gaussian dip of 12 %
+                           around 150 cycles after the release, width 40 cycles) and recovers:
+                           90 % last crossed upwards at 150 + 40*sqrt(ln 2.4) = 187.43 cycles
+                           after the release; a first crossing would give the release itself
   steady_drift.raw         a run near steady state whose envelope settles as
-                           VPP*(1 + 0.05*exp(-t/tau_d)), tau_d = 800 cycles: its drift over 1,000
+                           VPP*(1 + 0.05*exp(-t/tau_d)), tau_d = 250 cycles: its drift over 1,000
                            cycles first exceeds, then falls under 1 %; with VDD and its current
   never_settles.raw        (ascii) an envelope growing 2 % every 1,000 cycles: no steady window
+  short_ascii.raw          (ascii) 30 cycles of a steady sine, read whole
+  truncated_ascii.raw      short_ascii.raw cut within its values (truncated)
+  nan_values.raw           30 cycles of a sine with one NaN sample in v(xi)
+  time_decreasing.raw      30 cycles of a sine whose time axis steps back once
   overshoot.raw            an envelope that rises 8 % above steady and decays back,
                            VPP*(1 + 0.08*(t/tau_o)*exp(1 - t/tau_o)), tau_o = 300 cycles: a window
                            starting on the rise and ending on the decay has equal end cycles but
@@ -85,6 +94,18 @@ S_IR = 10e-6             # supply current, ripple at the oscillation
 S_VDD_A = 0.01           # VDD wobble, V
 S_VDD_P = 200e-6         # VDD wobble period, s
 S_PHASE = 1.1
+
+# dip_recover.raw
+D_TW = 3 * T
+D_TREL = D_TW + 40 * T
+D_LAND = 0.95            # amplitude at the release over steady
+D_DIP = 0.12             # depth of the dip
+D_TDIP = 150 * T         # its centre after the release
+D_WDIP = 40 * T          # its width (Gaussian, 1/e)
+D_TEND = D_TW + 2010 * T
+
+# the short files
+A_TEND = 30 * T
 
 # never_settles.raw
 N_RATE = 0.02            # relative growth every 1,000 cycles
@@ -194,6 +215,22 @@ def overshoot():
     return t, 0.55 + 0.5 * amp * np.sin(2 * np.pi * F * t)
 
 
+def dip_recover():
+    t = time_grid(D_TEND, T, [D_TW, D_TREL], dense=(D_TREL + 160 * T, D_TREL + 220 * T))
+    y = (t - D_TREL - D_TDIP) / D_WDIP
+    amp = np.where(t < D_TREL, 0.0, VPP * (D_LAND - D_DIP * np.exp(-y * y)))
+    drive = 0.9 * np.sign(np.sin(2 * np.pi * F * (t - D_TW)))
+    xi = 0.55 + np.where(t < D_TREL, 0.5 * drive, 0.5 * amp * np.sin(2 * np.pi * F * (t - D_TREL)))
+    sleep = ramp(t, D_TW, VDD, 0.0)
+    en_drv = ramp(t, D_TW + 8 * T, 0.0, VDD) - ramp(t, D_TREL, 0.0, VDD)
+    return t, xi, sleep, en_drv
+
+
+def short_sine():
+    t = time_grid(A_TEND, T)
+    return t, 0.55 + 0.5 * VPP * np.sin(2 * np.pi * F * t)
+
+
 def never_settles():
     t = time_grid(N_TEND, T)
     amp = VPP * (1 + N_RATE * t / (1000 * T))
@@ -202,7 +239,7 @@ def never_settles():
 
 def main() -> None:
     t, xi, sleep, en_drv, i_sup = growing_sine()
-    write_raw("growing_sine.raw", "growing sine, 90 % at 40*ln(10) cycles after the wake",
+    write_raw("growing_sine.raw", "growing sine, 90 % at 20*ln(10) cycles after the wake",
               t, {"v(xi)": xi, "v(sleep)": sleep, "v(en_drv)": en_drv, "i(vdd)": -i_sup})
     p = write_raw("growing_sine_negated.raw", "growing sine negated (sign-swapped envelope)",
                   t, {"v(xi)": -xi})
@@ -216,8 +253,24 @@ def main() -> None:
     t, xi, sleep, en_drv = burst_release()
     write_raw("burst_release.raw", "driven burst above 90 %, released at 80 %, grows back",
               t, {"v(xi)": xi, "v(sleep)": sleep, "v(en_drv)": en_drv})
+    t, xi, sleep, en_drv = dip_recover()
+    write_raw("dip_recover.raw", "released at 95 %, dips to 83 % and recovers",
+              t, {"v(xi)": xi, "v(sleep)": sleep, "v(en_drv)": en_drv})
+    t, xi = short_sine()
+    p = write_raw("short_ascii.raw", "30 cycles of a steady sine (ascii)", t, {"v(xi)": xi},
+                  ascii=True)
+    text = p.read_text().replace("30 cycles of a steady sine (ascii)",
+                                 "short_ascii.raw cut within its values (truncated)")
+    (HERE / "truncated_ascii.raw").write_text(text[:int(0.6 * len(text))])
+    bad = xi.copy()
+    bad[bad.size // 2] = np.nan
+    write_raw("nan_values.raw", "30 cycles of a sine with one NaN sample", t, {"v(xi)": bad})
+    back = t.copy()
+    back[back.size // 2] = back[back.size // 2 - 2]
+    write_raw("time_decreasing.raw", "30 cycles of a sine whose time steps back once", back,
+              {"v(xi)": xi})
     t, xi, vdd, i_sup = steady_drift()
-    write_raw("steady_drift.raw", "near steady state, envelope settling by 5 % over 800 cycles",
+    write_raw("steady_drift.raw", "near steady state, envelope settling from 5 % above, tau 250 cycles",
               t, {"v(xi)": xi, "v(vdd)": vdd, "i(vdd)": -i_sup})
     t, xi = never_settles()
     write_raw("never_settles.raw", "envelope growing 2 % every 1000 cycles (never settles)",

@@ -4,6 +4,7 @@
 # make rtl      ek_ctrl compiled for ngspice's d_cosim (Icarus)
 # make test     extractor tests, the logic's bench, the netlist check and the sign-off run
 # make demo     the 10 MHz 40 ohm wake at typical, its figures and doc/startup_10m_r40.png
+# make tolerance  the worst crystal of each range woken at f_SS*(1 +- 0.001), typical
 
 SHELL   := /bin/bash
 ROOT    := $(abspath .)
@@ -15,7 +16,7 @@ export PDK      := ihp-sg13g2
 LEAVES  := ek_amp ek_reg ek_ring ek_drv ek_sq
 XSCHEM  := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlist netlist-check pytest ringdown signoff test demo
+.PHONY: setup netlist netlist-check pytest ringdown signoff test demo tolerance
 
 setup: $(VENV)/.done rtl
 
@@ -99,3 +100,16 @@ test: setup netlist-check rtl-test rtl-cosim pytest signoff
 demo: setup
 	set -o pipefail; $(PY) benches/startup.py --range 10m --esr 40 | tee build/demo_startup_10m_r40.txt
 	$(PY) benches/plot_startup.py build/bench/startup_10m_r40_tt doc/startup_10m_r40.png
+
+# Injection tolerance: the ring trimmed 0.1 % above and below f_SS, the worst crystal of each
+# range, typical corner; one line of figures a run in build/tolerance.txt.
+TOLERANCE_RUNS := 10m:40:+0.001 10m:40:-0.001 50m:30:+0.001 50m:30:-0.001
+
+tolerance: setup
+	@rm -f build/tolerance.txt
+	@for r in $(TOLERANCE_RUNS); do \
+	  set -- $$(echo $$r | tr ':' ' '); \
+	  out=build/tolerance_$$1_r$$2_$$3.txt; \
+	  $(PY) benches/startup.py --range $$1 --esr $$2 --target-offset $$3 > $$out; rc=$$?; \
+	  echo "$$1 $$2 ohm offset $$3 exit $$rc: $$(grep -E '^(cycles|inj_error_pct|landing_c10|trim_error_pct|confirm_error_pct) = ' $$out | tr '\n' ' ')$$(grep -m1 '^bench error' $$out)" >> build/tolerance.txt; \
+	done; cat build/tolerance.txt

@@ -163,3 +163,61 @@ def rusage(log_text):
         if m:
             out[key] = float(m.group(1))
     return out
+
+
+# ------------------------------------------------------------------------------------------
+# Capacitor nodes of a hierarchy
+# ------------------------------------------------------------------------------------------
+def _subckts(texts):
+    """{name: (ports, element lines)} of every .subckt in the given netlist texts."""
+    out = {}
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            s = raw.strip()
+            if s.startswith("+") and lines:
+                lines[-1] += " " + s[1:]
+            elif s and not s.startswith("*"):
+                lines.append(s)
+        cur = None
+        for s in lines:
+            low = s.lower()
+            if low.startswith(".subckt"):
+                tok = [t for t in low.split() if "=" not in t]
+                cur = tok[1]
+                out[cur] = (tok[2:], [])
+            elif low.startswith(".ends"):
+                cur = None
+            elif cur:
+                out[cur][1].append(low)
+    return out
+
+
+def capacitor_nodes(texts, top, path, ports):
+    """Flattened names of every node of subckt `top`, instantiated as `path` with its ports on
+    `ports`, that touches a capacitor (a C element or a cap_cmim): the nodes that hold state."""
+    subs = _subckts(texts)
+    found = set()
+
+    def walk(name, prefix, actual):
+        formal, elems = subs[name]
+        if len(formal) != len(actual):
+            raise BenchError(f"subckt {name}: {len(formal)} ports, {len(actual)} given")
+        mapping = dict(zip(formal, actual))
+
+        def node(n):
+            return mapping.get(n, f"{prefix}.{n}")
+
+        for e in elems:
+            tok = [t for t in e.split() if "=" not in t]
+            if tok[0].startswith("c") and len(tok) >= 3:
+                found.update(node(n) for n in tok[1:3])
+            elif tok[0].startswith("x"):
+                model = tok[-1]
+                if model == "cap_cmim":
+                    found.update(node(n) for n in tok[1:3])
+                elif model in subs:
+                    walk(model, f"{prefix}.{tok[0]}", [node(n) for n in tok[1:-1]])
+
+    walk(top.lower(), path.lower(), [p.lower() for p in ports])
+    return sorted(n for n in found if n not in ("0", "vss", "gnd"))

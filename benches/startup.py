@@ -47,19 +47,23 @@ def ninj_for(rng, esr):
 QDIV = {"10m": 20, "50m": 10}
 PRERUN_CYCLES = {"10m": 800, "50m": 800}
 PRERUN_SAVED = 150            # last cycles of the pre-run saved with every node
-PRERUN_MOVE = 0.01            # its envelope's largest move over them, times QDIV
+PRERUN_SLOPE = 0.1            # its envelope's slope over them, in free decay rates
 STEADY_CYCLES = 1100
 FSS_CYCLES = 150
 FSS_SKIP = 30
 RECORD_CYCLES = 2000          # wake record after the wake
 T_WAKE_CYCLES = 10            # power-down before the wake
+WAKE_TAIL_FROM = 100          # the wake's T/50 tail starts this many cycles after RUN begins
 CONFIRM_CYCLES = 48           # ring cycles of the trim's confirming transient
 CONFIRM_SKIP = 16
 
 # Trapezoidal integration warps the crystal's frequency by -(omega h)^2/12 (-330 ppm at T/100,
 # -1,300 ppm at T/50) and keeps its energy. So T/100 wherever f_SS and the injection frequency
-# are read (the f_SS run, the trim's confirming transient, the wake), T/50 where only amplitude
-# and power are read (the pre-run, the steady run).
+# are read (the f_SS run, the trim's confirming transient, the wake through the injection and
+# RESTORE), T/50 where only amplitude and power are read (the pre-run, the steady run, the
+# wake's tail). ngspice keeps one largest step a run, so the wake is two runs: the head with the
+# logic, and from a peak of the motional current after READY the tail with static RUN levels,
+# restarted from the head's capacitor nodes (the operating point solves every other node).
 STEPS_FREQ = 100
 STEPS_AMPL = 50
 RELTOL = "1e-3"
@@ -209,13 +213,14 @@ def prerun(rng, esr, c, files, wd, costs):
     ics, ipk, rec = state_at_peak(wd / "prerun.raw", skip_prefix=(
         "range", "tc[", "tf[", "en_", "hold", "restore", "damp", "ready", "tcs", "tfs"))
     env = ekx.envelope(rec.time, rec.trace("v(xi)"))
-    half = len(env) // 2
-    move = abs(np.mean(env.vpp[half:]) / np.mean(env.vpp[:half]) - 1)
-    # the twin's envelope moves QDIV times faster: its last 150 cycles stand for 1,500 to 3,000
-    # of the bench crystal's
-    if move > PRERUN_MOVE / QDIV[rng]:
-        raise BenchError(f"pre-run: the twin's envelope still moves {move * 100:.3f} % over its "
-                         f"last {len(env)} cycles")
+    x = eklib.CRYSTALS[(rng, esr)]
+    slope = np.polyfit(env.tc, np.log(env.vpp), 1)[0]
+    frac = slope / (2 * math.pi * x["fs"] * QDIV[rng] / (2 * x["q"]))
+    emit("prerun_slope_frac", frac)
+    # the bench crystal leaves the twin's state at the same fraction of its own free decay rate
+    if abs(frac) > PRERUN_SLOPE:
+        raise BenchError(f"pre-run: the twin's envelope still moves at {frac:+.3f} of its free "
+                         f"decay rate over its last {len(env)} cycles (limit {PRERUN_SLOPE})")
     emit("prerun_vpp_v", float(np.mean(env.vpp)))
     emit("prerun_im_ua", ipk * 1e6)
     (wd / "prerun.raw").unlink()
@@ -296,7 +301,7 @@ def confirm_run(rng, esr, c, files, wd, costs, code, f_ss):
     return (tc.size - 1) / (tc[-1] - tc[0])
 
 
-def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake):
+def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake, state_nodes=()):
     f = eklib.F_NOM[rng]
     vdd = c["vdd"]
     lines = head(f"ermkick wake, {rng} {esr} ohm, NINJ {ninj}, code {code}", files, vdd)
@@ -320,10 +325,84 @@ def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake):
     lines += [OPTIONS,
               ".save v(xi) v(xo) i(vsrc) v(sleep) v(clk) v(ready) v(xtop.en_drv) v(xtop.en_ring) "
               "v(xtop.hold) v(xtop.restore) v(xtop.rcnt) v(xtop.xcore.rinj) v(xtop.amp_ok) "
-              "i(v.xtop.xcore.vpdrv) i(v.xtop.xcore.vpring) i(v.xtop.xcore.vpib) v(xtop.xcore.ibp)",
+              "i(v.xtop.xcore.vpdrv) i(v.xtop.xcore.vpring) i(v.xtop.xcore.vpib) v(xtop.xcore.ibp) "
+              "i(l.xx.lm)",
+              *[".save " + " ".join(f"v({n})" for n in state_nodes[k:k + 8])
+                for k in range(0, len(state_nodes), 8)],
               tran(f, tstop * f, STEPS_FREQ)]
     lines += control("wake")
     return "\n".join(lines) + "\n"
+
+
+WAKE_TRACES = ["v(xi)", "v(xo)", "i(vsrc)", "v(sleep)", "v(clk)", "v(ready)", "v(xtop.en_drv)",
+               "v(xtop.en_ring)", "v(xtop.restore)", "v(xtop.xcore.rinj)",
+               "i(v.xtop.xcore.vpdrv)", "i(v.xtop.xcore.vpring)", "i(v.xtop.xcore.vpib)"]
+# the tail's name of each trace, or its static level (a fraction of VDD)
+TAIL_TRACES = {"v(sleep)": 0.0, "v(ready)": 1.0, "v(xtop.en_drv)": 0.0, "v(xtop.en_ring)": 0.0,
+               "v(xtop.restore)": 0.0, "v(xtop.xcore.rinj)": "v(xcore.rinj)",
+               "i(v.xtop.xcore.vpdrv)": "i(v.xcore.vpdrv)",
+               "i(v.xtop.xcore.vpring)": "i(v.xcore.vpring)",
+               "i(v.xtop.xcore.vpib)": "i(v.xcore.vpib)"}
+
+
+def state_nodes(files):
+    texts = [Path(files["cells"]).read_text(),
+             (eklib.ROOT / "netlist" / "ermkick.spice").read_text()]
+    ports = eklib._subckts(texts)["ermkick"][0]
+    nodes = eklib.capacitor_nodes(texts, "ermkick", "xtop", ports)
+    return [n for n in nodes if not n.startswith(("xtop.xcore.ibp_amp", "xtop.xcore.vdd_"))]
+
+
+class Stitched:
+    """The wake's head and tail as one record, under the head's trace names."""
+
+    def __init__(self, head, tail, t_split, vdd):
+        a = head.time <= t_split
+        self.time = np.concatenate((head.time[a], tail.time[tail.time > 0] + t_split))
+        b = tail.time > 0
+        self.traces = {}
+        for n in WAKE_TRACES:
+            src = TAIL_TRACES.get(n, n)
+            rest = (np.full(b.sum(), src * vdd) if isinstance(src, float)
+                    else tail.trace(src)[b])
+            self.traces[n] = np.concatenate((head.trace(n)[a], rest))
+
+    def trace(self, name):
+        return self.traces[name]
+
+
+def wake_tail(rng, esr, c, files, wd, costs, head, nodes, t_end, code):
+    """The tail from the head's state at its last peak of the motional current."""
+    vdd = c["vdd"]
+    t = head.time
+    il = head.trace("i(l.xx.lm)")
+    f = ekx.estimate_frequency(t[t > t[-1] - 20 / eklib.F_NOM[rng]],
+                               il[t > t[-1] - 20 / eklib.F_NOM[rng]])
+    m = np.nonzero(t >= t[-1] - 1.5 / f)[0]
+    j = int(m[np.argmax(il[m])])
+    c2 = np.polyfit(t[j - 1:j + 2] - t[j], il[j - 1:j + 2], 2)
+    if c2[0] >= 0 or j <= m[0] or j >= t.size - 1:
+        raise BenchError("wake: no motional-current peak in the head's last cycle")
+    dt = -c2[1] / (2 * c2[0])
+    t_split = t[j] + dt
+    if np.interp(t_split, t, head.trace("v(ready)")) < vdd / 2:
+        raise BenchError(f"wake: READY is still low {WAKE_TAIL_FROM} cycles into RUN")
+    ics = [f"v({n[5:] if n.startswith('xtop.') else n})={float(np.interp(t_split, t, head.trace(f'v({n})'))):.10g}"
+           for n in nodes]
+    lines = head(f"ermkick wake tail, {rng} {esr} ohm, code {code}", files, vdd)
+    lines += [crystal_line(rng, esr, float(np.polyval(c2, dt)))]
+    lines += core_lines(rng, vdd, RUN_LEVELS(vdd), code)
+    lines += ic_lines(ics)
+    f_nom = eklib.F_NOM[rng]
+    lines += [OPTIONS, ".save v(xi) v(xo) i(vsrc) v(clk) v(xcore.rinj) i(v.xcore.vpdrv) "
+              "i(v.xcore.vpring) i(v.xcore.vpib)",
+              tran(f_nom, (t_end - t_split) * f_nom, STEPS_AMPL)]
+    lines += control("tail")
+    run("\n".join(lines) + "\n", "tail", wd, costs)
+    tail = ekx.read_raw(wd / "tail.raw", ["v(xi)", "v(xo)", "i(vsrc)", "v(clk)", "v(xcore.rinj)",
+                                          "i(v.xcore.vpdrv)", "i(v.xcore.vpring)",
+                                          "i(v.xcore.vpib)"])
+    return Stitched(head, tail, t_split, vdd), t_split
 
 
 def fundamental(t, v, f, a, b):
@@ -421,6 +500,8 @@ def main():
     ap.add_argument("--range", choices=["10m", "50m"], required=True)
     ap.add_argument("--esr", type=int, required=True)
     ap.add_argument("--ninj", type=int, help="another programmed count (design sweeps)")
+    ap.add_argument("--no-tail", action="store_true",
+                    help="the whole wake record at T/100 in one run (the step's check)")
     ap.add_argument("--target-offset", type=float, default=0.0,
                     help="trim target f_SS*(1 + offset) (tolerance runs)")
     a = ap.parse_args()
@@ -428,7 +509,8 @@ def main():
     if (rng, esr) not in eklib.CRYSTALS:
         raise BenchError(f"no crystal {rng} {esr} ohm in the specification")
     c = eklib.corner()
-    tag = f"startup_{rng}_r{esr}_{c['name']}" + (f"_off{a.target_offset:+g}" if a.target_offset else "")
+    tag = (f"startup_{rng}_r{esr}_{c['name']}" + (f"_off{a.target_offset:+g}" if a.target_offset else "")
+           + ("_notail" if a.no_tail else ""))
     wd = eklib.workdir(tag)
     files = dict(header=eklib.header(wd), cells=eklib.cells(wd))
     costs = {}
@@ -451,15 +533,19 @@ def main():
     emit("trim_error_pct", (tr["f_hz"] / target - 1) * 100)
     emit("confirm_error_pct", (f_conf / target - 1) * 100)
 
-    # wake from an empty crystal, with the logic
+    # wake from an empty crystal, with the logic; the tail at T/50 (or not, --no-tail)
     files["ctrl"] = eklib.ctrl_wrapper(wd)
     t_wake = T_WAKE_CYCLES / eklib.F_NOM[rng]
-    tstop = t_wake + (RECORD_CYCLES + 20) / f_ss
-    run(wake_deck(rng, esr, c, files, tstop, tr["code"], ninj, t_wake), "wake", wd, costs)
-    rec = ekx.read_raw(wd / "wake.raw", [
-        "v(xi)", "v(xo)", "i(vsrc)", "v(sleep)", "v(clk)", "v(ready)", "v(xtop.en_drv)",
-        "v(xtop.en_ring)", "v(xtop.restore)", "v(xtop.xcore.rinj)", "i(v.xtop.xcore.vpdrv)",
-        "i(v.xtop.xcore.vpring)", "i(v.xtop.xcore.vpib)"])
+    t_end = t_wake + (RECORD_CYCLES + 20) / f_ss
+    nodes = state_nodes(files)
+    t_head = t_end if a.no_tail else t_wake + (16 + ninj + 32 + WAKE_TAIL_FROM) / f_ss
+    run(wake_deck(rng, esr, c, files, t_head, tr["code"], ninj, t_wake,
+                  () if a.no_tail else nodes), "wake", wd, costs)
+    rec = ekx.read_raw(wd / "wake.raw", WAKE_TRACES + ([] if a.no_tail else ["i(l.xx.lm)"]
+                                                       + [f"v({n})" for n in nodes]))
+    if not a.no_tail:
+        rec, t_split = wake_tail(rng, esr, c, files, wd, costs, rec, nodes, t_end, tr["code"])
+        emit("tail_from_cycles", (t_split - t_wake) * f_ss)
     wake_figures(rec, c, st, f_ss, ninj)
 
     # costs

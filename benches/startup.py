@@ -371,11 +371,11 @@ class Stitched:
         return self.traces[name]
 
 
-def wake_tail(rng, esr, c, files, wd, costs, head, nodes, t_end, code):
+def wake_tail(rng, esr, c, files, wd, costs, front, nodes, t_end, code):
     """The tail from the head's state at its last peak of the motional current."""
     vdd = c["vdd"]
-    t = head.time
-    il = head.trace("i(l.xx.lm)")
+    t = front.time
+    il = front.trace("i(l.xx.lm)")
     f = ekx.estimate_frequency(t[t > t[-1] - 20 / eklib.F_NOM[rng]],
                                il[t > t[-1] - 20 / eklib.F_NOM[rng]])
     m = np.nonzero(t >= t[-1] - 1.5 / f)[0]
@@ -385,9 +385,9 @@ def wake_tail(rng, esr, c, files, wd, costs, head, nodes, t_end, code):
         raise BenchError("wake: no motional-current peak in the head's last cycle")
     dt = -c2[1] / (2 * c2[0])
     t_split = t[j] + dt
-    if np.interp(t_split, t, head.trace("v(ready)")) < vdd / 2:
+    if np.interp(t_split, t, front.trace("v(ready)")) < vdd / 2:
         raise BenchError(f"wake: READY is still low {WAKE_TAIL_FROM} cycles into RUN")
-    ics = [f"v({n[5:] if n.startswith('xtop.') else n})={float(np.interp(t_split, t, head.trace(f'v({n})'))):.10g}"
+    ics = [f"v({n[5:] if n.startswith('xtop.') else n})={float(np.interp(t_split, t, front.trace(f'v({n})'))):.10g}"
            for n in nodes]
     lines = head(f"ermkick wake tail, {rng} {esr} ohm, code {code}", files, vdd)
     lines += [crystal_line(rng, esr, float(np.polyval(c2, dt)))]
@@ -402,7 +402,7 @@ def wake_tail(rng, esr, c, files, wd, costs, head, nodes, t_end, code):
     tail = ekx.read_raw(wd / "tail.raw", ["v(xi)", "v(xo)", "i(vsrc)", "v(clk)", "v(xcore.rinj)",
                                           "i(v.xcore.vpdrv)", "i(v.xcore.vpring)",
                                           "i(v.xcore.vpib)"])
-    return Stitched(head, tail, t_split, vdd), t_split
+    return Stitched(front, tail, t_split, vdd), t_split
 
 
 def fundamental(t, v, f, a, b):
@@ -547,6 +547,11 @@ def main():
         rec, t_split = wake_tail(rng, esr, c, files, wd, costs, rec, nodes, t_end, tr["code"])
         emit("tail_from_cycles", (t_split - t_wake) * f_ss)
     wake_figures(rec, c, st, f_ss, ninj)
+    np.savez_compressed(wd / "wake_record.npz", time=rec.time, xi=rec.trace("v(xi)"),
+                        xo=rec.trace("v(xo)"), sleep=rec.trace("v(sleep)"),
+                        en_drv=rec.trace("v(xtop.en_drv)"), ready=rec.trace("v(ready)"),
+                        bias=-rec.trace("i(v.xtop.xcore.vpib)"), vpp_ss=st["vpp"], f_ss=f_ss,
+                        bias_ss=st["bias"])
 
     # costs
     for name, k in costs.items():

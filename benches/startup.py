@@ -49,23 +49,17 @@ PRERUN_CYCLES = {"10m": 800, "50m": 800}
 PRERUN_SAVED = 150            # last cycles of the pre-run saved with every node
 PRERUN_SLOPE = 0.1            # its envelope's slope over them, in free decay rates
 STEADY_CYCLES = 1100
-FSS_CYCLES = 150
-FSS_SKIP = 30
 RECORD_CYCLES = 2000          # wake record after the wake
 T_WAKE_CYCLES = 10            # power-down before the wake
-WAKE_TAIL_FROM = 100          # the wake's T/50 tail starts this many cycles after RUN begins
 CONFIRM_CYCLES = 48           # ring cycles of the trim's confirming transient
 CONFIRM_SKIP = 16
 
 # Trapezoidal integration warps the crystal's frequency by -(omega h)^2/12 (-330 ppm at T/100,
-# -1,300 ppm at T/50) and keeps its energy. So T/100 wherever f_SS and the injection frequency
-# are read (the f_SS run, the trim's confirming transient, the wake through the injection and
-# RESTORE), T/50 where only amplitude and power are read (the pre-run, the steady run, the
-# wake's tail). ngspice keeps one largest step a run, so the wake is two runs: the head with the
-# logic, and from a peak of the motional current after READY the tail with static RUN levels,
-# restarted from the head's capacitor nodes (the operating point solves every other node).
-STEPS_FREQ = 100
-STEPS_AMPL = 50
+# -1,300 ppm at T/50). The full-Q crystal needs T/100 in the macro: at T/50 the steady run loses
+# 0.7 % of amplitude in 600 cycles while the bias climbs 15 %, where T/100 and T/200 hold both
+# within 0.01 % and 1 % (10 MHz, 40 ohm, tt). Only the pre-run, whose twin has Q/20, runs at T/50.
+STEPS = 100
+STEPS_TWIN = 50
 RELTOL = "1e-3"
 CHGTOL = "1e-12"
 OPTIONS = f".option method=trap reltol={RELTOL} chgtol={CHGTOL}"
@@ -207,7 +201,7 @@ def prerun(rng, esr, c, files, wd, costs):
     lines = head(f"ermkick pre-run, {rng} {esr} ohm, Q/{QDIV[rng]} twin", files, vdd)
     lines += [crystal_line(rng, esr, im0, QDIV[rng])]
     lines += core_lines(rng, vdd, RUN_LEVELS(vdd))
-    lines += [OPTIONS, ".save all", tran(f, n, STEPS_AMPL, (n - PRERUN_SAVED) / f)]
+    lines += [OPTIONS, ".save all", tran(f, n, STEPS_TWIN, (n - PRERUN_SAVED) / f)]
     lines += control("prerun")
     run("\n".join(lines) + "\n", "prerun", wd, costs)
     ics, ipk, rec = state_at_peak(wd / "prerun.raw", skip_prefix=(
@@ -236,7 +230,7 @@ def steady_run(rng, esr, c, files, wd, costs, ics, ipk):
     lines += core_lines(rng, vdd, RUN_LEVELS(vdd))
     lines += ic_lines(ics)
     lines += [OPTIONS, ".save v(xi) v(xo) i(vsrc) i(v.xcore.vpib) v(xcore.ibp)",
-              tran(f, STEADY_CYCLES, STEPS_AMPL)]
+              tran(f, STEADY_CYCLES, STEPS)]
     lines += control("steady")
     run("\n".join(lines) + "\n", "steady", wd, costs)
     rec = ekx.read_raw(wd / "steady.raw", ["v(xi)", "v(xo)", "i(vsrc)", "i(v.xcore.vpib)"])
@@ -252,9 +246,10 @@ def steady_run(rng, esr, c, files, wd, costs, ics, ipk):
     bias = -rec.trace("i(v.xcore.vpib)")
     ib = np.array([np.mean(bias[(t >= a) & (t < b)]) for a, b in zip(env.t0[k], env.t1[k])])
     nb = max(len(ib) // 10, 1)
-    out = dict(vpp=st.vpp, power=power, vm=0.5 * (vdiff[w].max() - vdiff[w].min()),
+    out = dict(vpp=st.vpp, f_ss=st.freq, power=power, vm=0.5 * (vdiff[w].max() - vdiff[w].min()),
                xi_dc=float(np.mean(rec.trace("v(xi)")[w])), bias=float(np.mean(ib)))
     emit("vpp_gate_v", st.vpp)
+    emit("f_ss_hz", st.freq, "{:.9g}")
     emit("power_uw", power * 1e6)
     emit("vm_ss_v", out["vm"])
     emit("steady_first_cycle", st.first, "{:d}")
@@ -264,33 +259,13 @@ def steady_run(rng, esr, c, files, wd, costs, ics, ipk):
     return out
 
 
-def fss_run(rng, esr, c, files, wd, costs, ics, ipk):
-    f = eklib.F_NOM[rng]
-    vdd = c["vdd"]
-    lines = head(f"ermkick steady frequency, {rng} {esr} ohm", files, vdd)
-    lines += [crystal_line(rng, esr, ipk)]
-    lines += core_lines(rng, vdd, RUN_LEVELS(vdd))
-    lines += ic_lines(ics)
-    lines += [OPTIONS, ".save v(xi)", tran(f, FSS_CYCLES, STEPS_FREQ)]
-    lines += control("fss")
-    run("\n".join(lines) + "\n", "fss", wd, costs)
-    rec = ekx.read_raw(wd / "fss.raw", ["v(xi)"])
-    env = ekx.envelope(rec.time, rec.trace("v(xi)"), freq=f)
-    k = np.arange(FSS_SKIP, len(env))
-    if k.size < 50:
-        raise BenchError(f"f_SS run: only {len(env)} cycles")
-    f_ss = k.size / (env.t1[k[-1]] - env.t0[k[0]])
-    emit("f_ss_hz", f_ss, "{:.9g}")
-    return f_ss
-
-
 def confirm_run(rng, esr, c, files, wd, costs, code, f_ss):
     """The ring at the trimmed code, driving the pins through ek_drv with the crystal on them."""
     vdd = c["vdd"]
     lines = head(f"ermkick trim confirmation, {rng} {esr} ohm, code {code}", files, vdd)
     lines += [crystal_line(rng, esr, 0.0)]
     lines += core_lines(rng, vdd, INJECT_LEVELS(vdd), code)
-    lines += [OPTIONS, ".save v(xcore.rinj) v(xo)", tran(f_ss, CONFIRM_CYCLES + 4, STEPS_FREQ)]
+    lines += [OPTIONS, ".save v(xcore.rinj) v(xo)", tran(f_ss, CONFIRM_CYCLES + 4, STEPS)]
     lines += control("confirm")
     run("\n".join(lines) + "\n", "confirm", wd, costs)
     rec = ekx.read_raw(wd / "confirm.raw", ["v(xcore.rinj)"])
@@ -301,7 +276,7 @@ def confirm_run(rng, esr, c, files, wd, costs, code, f_ss):
     return (tc.size - 1) / (tc[-1] - tc[0])
 
 
-def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake, state_nodes=()):
+def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake):
     f = eklib.F_NOM[rng]
     vdd = c["vdd"]
     lines = head(f"ermkick wake, {rng} {esr} ohm, NINJ {ninj}, code {code}", files, vdd)
@@ -325,11 +300,8 @@ def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake, state_nodes=()):
     lines += [OPTIONS,
               ".save v(xi) v(xo) i(vsrc) v(sleep) v(clk) v(ready) v(xtop.en_drv) v(xtop.en_ring) "
               "v(xtop.hold) v(xtop.restore) v(xtop.rcnt) v(xtop.xcore.rinj) v(xtop.amp_ok) "
-              "i(v.xtop.xcore.vpdrv) i(v.xtop.xcore.vpring) i(v.xtop.xcore.vpib) v(xtop.xcore.ibp) "
-              "i(l.xx.lm)",
-              *[".save " + " ".join(f"v({n})" for n in state_nodes[k:k + 8])
-                for k in range(0, len(state_nodes), 8)],
-              tran(f, tstop * f, STEPS_FREQ)]
+              "i(v.xtop.xcore.vpdrv) i(v.xtop.xcore.vpring) i(v.xtop.xcore.vpib) v(xtop.xcore.ibp)",
+              tran(f, tstop * f, STEPS)]
     lines += control("wake")
     return "\n".join(lines) + "\n"
 
@@ -337,72 +309,6 @@ def wake_deck(rng, esr, c, files, tstop, code, ninj, t_wake, state_nodes=()):
 WAKE_TRACES = ["v(xi)", "v(xo)", "i(vsrc)", "v(sleep)", "v(clk)", "v(ready)", "v(xtop.en_drv)",
                "v(xtop.en_ring)", "v(xtop.restore)", "v(xtop.xcore.rinj)",
                "i(v.xtop.xcore.vpdrv)", "i(v.xtop.xcore.vpring)", "i(v.xtop.xcore.vpib)"]
-# the tail's name of each trace, or its static level (a fraction of VDD)
-TAIL_TRACES = {"v(sleep)": 0.0, "v(ready)": 1.0, "v(xtop.en_drv)": 0.0, "v(xtop.en_ring)": 0.0,
-               "v(xtop.restore)": 0.0, "v(xtop.xcore.rinj)": "v(xcore.rinj)",
-               "i(v.xtop.xcore.vpdrv)": "i(v.xcore.vpdrv)",
-               "i(v.xtop.xcore.vpring)": "i(v.xcore.vpring)",
-               "i(v.xtop.xcore.vpib)": "i(v.xcore.vpib)"}
-
-
-def state_nodes(files):
-    texts = [Path(files["cells"]).read_text(),
-             (eklib.ROOT / "netlist" / "ermkick.spice").read_text()]
-    ports = eklib._subckts(texts)["ermkick"][0]
-    nodes = eklib.capacitor_nodes(texts, "ermkick", "xtop", ports)
-    return [n for n in nodes if not n.startswith(("xtop.xcore.ibp_amp", "xtop.xcore.vdd_"))]
-
-
-class Stitched:
-    """The wake's head and tail as one record, under the head's trace names."""
-
-    def __init__(self, head, tail, t_split, vdd):
-        a = head.time <= t_split
-        self.time = np.concatenate((head.time[a], tail.time[tail.time > 0] + t_split))
-        b = tail.time > 0
-        self.traces = {}
-        for n in WAKE_TRACES:
-            src = TAIL_TRACES.get(n, n)
-            rest = (np.full(b.sum(), src * vdd) if isinstance(src, float)
-                    else tail.trace(src)[b])
-            self.traces[n] = np.concatenate((head.trace(n)[a], rest))
-
-    def trace(self, name):
-        return self.traces[name]
-
-
-def wake_tail(rng, esr, c, files, wd, costs, front, nodes, t_end, code):
-    """The tail from the head's state at its last peak of the motional current."""
-    vdd = c["vdd"]
-    t = front.time
-    il = front.trace("i(l.xx.lm)")
-    f = ekx.estimate_frequency(t[t > t[-1] - 20 / eklib.F_NOM[rng]],
-                               il[t > t[-1] - 20 / eklib.F_NOM[rng]])
-    m = np.nonzero(t >= t[-1] - 1.5 / f)[0]
-    j = int(m[np.argmax(il[m])])
-    c2 = np.polyfit(t[j - 1:j + 2] - t[j], il[j - 1:j + 2], 2)
-    if c2[0] >= 0 or j <= m[0] or j >= t.size - 1:
-        raise BenchError("wake: no motional-current peak in the head's last cycle")
-    dt = -c2[1] / (2 * c2[0])
-    t_split = t[j] + dt
-    if np.interp(t_split, t, front.trace("v(ready)")) < vdd / 2:
-        raise BenchError(f"wake: READY is still low {WAKE_TAIL_FROM} cycles into RUN")
-    ics = [f"v({n[5:] if n.startswith('xtop.') else n})={float(np.interp(t_split, t, front.trace(f'v({n})'))):.10g}"
-           for n in nodes]
-    lines = head(f"ermkick wake tail, {rng} {esr} ohm, code {code}", files, vdd)
-    lines += [crystal_line(rng, esr, float(np.polyval(c2, dt)))]
-    lines += core_lines(rng, vdd, RUN_LEVELS(vdd), code)
-    lines += ic_lines(ics)
-    f_nom = eklib.F_NOM[rng]
-    lines += [OPTIONS, ".save v(xi) v(xo) i(vsrc) v(clk) v(xcore.rinj) i(v.xcore.vpdrv) "
-              "i(v.xcore.vpring) i(v.xcore.vpib)",
-              tran(f_nom, (t_end - t_split) * f_nom, STEPS_AMPL)]
-    lines += control("tail")
-    run("\n".join(lines) + "\n", "tail", wd, costs)
-    tail = ekx.read_raw(wd / "tail.raw", ["v(xi)", "v(xo)", "i(vsrc)", "v(clk)", "v(xcore.rinj)",
-                                          "i(v.xcore.vpdrv)", "i(v.xcore.vpring)",
-                                          "i(v.xcore.vpib)"])
-    return Stitched(front, tail, t_split, vdd), t_split
 
 
 def fundamental(t, v, f, a, b):
@@ -500,8 +406,6 @@ def main():
     ap.add_argument("--range", choices=["10m", "50m"], required=True)
     ap.add_argument("--esr", type=int, required=True)
     ap.add_argument("--ninj", type=int, help="another programmed count (design sweeps)")
-    ap.add_argument("--no-tail", action="store_true",
-                    help="the whole wake record at T/100 in one run (the step's check)")
     ap.add_argument("--target-offset", type=float, default=0.0,
                     help="trim target f_SS*(1 + offset) (tolerance runs)")
     a = ap.parse_args()
@@ -510,17 +414,17 @@ def main():
         raise BenchError(f"no crystal {rng} {esr} ohm in the specification")
     c = eklib.corner()
     tag = (f"startup_{rng}_r{esr}_{c['name']}" + (f"_off{a.target_offset:+g}" if a.target_offset else "")
-           + ("_notail" if a.no_tail else ""))
+)
     wd = eklib.workdir(tag)
     files = dict(header=eklib.header(wd), cells=eklib.cells(wd))
     costs = {}
     ninj = a.ninj if a.ninj is not None else ninj_for(rng, esr)
     emit("ninj", ninj, "{:d}")
 
-    # steady state: pre-run, steady run, f_SS
+    # steady state: pre-run, steady run
     ics, ipk = prerun(rng, esr, c, files, wd, costs)
     st = steady_run(rng, esr, c, files, wd, costs, ics, ipk)
-    f_ss = fss_run(rng, esr, c, files, wd, costs, ics, ipk)
+    f_ss = st["f_ss"]
 
     # trim: the code nearest the target, then the ring driving the pins at that code
     target = f_ss * (1 + a.target_offset)
@@ -533,19 +437,12 @@ def main():
     emit("trim_error_pct", (tr["f_hz"] / target - 1) * 100)
     emit("confirm_error_pct", (f_conf / target - 1) * 100)
 
-    # wake from an empty crystal, with the logic; the tail at T/50 (or not, --no-tail)
+    # wake from an empty crystal, with the logic
     files["ctrl"] = eklib.ctrl_wrapper(wd)
     t_wake = T_WAKE_CYCLES / eklib.F_NOM[rng]
     t_end = t_wake + (RECORD_CYCLES + 20) / f_ss
-    nodes = state_nodes(files)
-    t_head = t_end if a.no_tail else t_wake + (16 + ninj + 32 + WAKE_TAIL_FROM) / f_ss
-    run(wake_deck(rng, esr, c, files, t_head, tr["code"], ninj, t_wake,
-                  () if a.no_tail else nodes), "wake", wd, costs)
-    rec = ekx.read_raw(wd / "wake.raw", WAKE_TRACES + ([] if a.no_tail else ["i(l.xx.lm)"]
-                                                       + [f"v({n})" for n in nodes]))
-    if not a.no_tail:
-        rec, t_split = wake_tail(rng, esr, c, files, wd, costs, rec, nodes, t_end, tr["code"])
-        emit("tail_from_cycles", (t_split - t_wake) * f_ss)
+    run(wake_deck(rng, esr, c, files, t_end, tr["code"], ninj, t_wake), "wake", wd, costs)
+    rec = ekx.read_raw(wd / "wake.raw", WAKE_TRACES)
     wake_figures(rec, c, st, f_ss, ninj)
     np.savez_compressed(wd / "wake_record.npz", time=rec.time, xi=rec.trace("v(xi)"),
                         xo=rec.trace("v(xo)"), sleep=rec.trace("v(sleep)"),

@@ -29,7 +29,7 @@ xring VDD_RING VSS EN_RING RANGE IREF TC[30] TC[29] TC[28] TC[27] TC[26] TC[25] 
 VPRING VDD VDD_RING 0
 
 * injection driver: RINJ on XO and its inverse on XI, rail to rail, tri-state outside INJECT
-xdrv VDD_DRV VSS EN_DRV RINJ XI XO ek_drv
+xdrv VDD_DRV VSS EN_DRV EN_AMP RINJ XI XO ek_drv
 VPDRV VDD VDD_DRV 0
 
 * output squarer: XCLK to the logic, CLK to the pin once READY

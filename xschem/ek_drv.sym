@@ -18,8 +18,11 @@ L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=EN dir=in}
 T {EN} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=RINJ dir=in}
-T {RINJ} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=EN_AMP dir=in}
+T {EN_AMP} -95 24 0 0 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=RINJ dir=in}
+T {RINJ} -95 44 0 0 0.2 0.2 {}
 L 4 120 50 100 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=XI dir=inout}
 T {XI} 95 44 0 1 0.2 0.2 {}

@@ -146,26 +146,26 @@ C {lab_pin.sym} 1240 910 0 0 {name=l85 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1280 940 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 910 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {MRIn2: NOR} 1200 955 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 910 0 0 {name=MPO l=0.13u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 910 0 0 {name=MPO l=0.13u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 880 0 1 {name=l88 sig_type=std_logic lab=VPR}
 C {lab_pin.sym} 1560 910 0 0 {name=l89 sig_type=std_logic lab=GPO}
 C {lab_pin.sym} 1600 940 0 1 {name=l90 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 1600 910 0 1 {name=l91 sig_type=std_logic lab=VDD}
-T {MPO: XO pull-up: 22 ohm at ss_cold, 27 with
-MPH. Minimum length leaks least at zero
-drive; off, its gate sits 1.1 V above
-VPR and only drain junction leakage (1
-nA at ff_hot) remains} 1520 955 0 0 0.16 0.16 {}
+T {MPO: XO pull-up: 23 ohm at ss_hot, 27 with
+MPH (bound 30 at 50 MHz). Off, its gate
+sits 1.1 V above VPR and only drain
+junction leakage remains, 1.3 nA at
+ff_hot} 1520 955 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 910 0 0 {name=MNO l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 880 0 1 {name=l92 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 1880 910 0 0 {name=l93 sig_type=std_logic lab=GNO}
 C {lab_pin.sym} 1920 940 0 1 {name=l94 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 1920 910 0 1 {name=l95 sig_type=std_logic lab=VSS}
-T {MNO: XO pull-down: 17 ohm at ss_cold, 20 with
+T {MNO: XO pull-down: 21 ohm at ss_hot, 24 with
 MNF. Off, its source VNR sits 0.13 V
-above VSS (ff_hot), so a pin at 0.1 to
-0.5 V sees under 2.3 nA} 1840 955 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1170 0 0 {name=MPI l=0.13u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+above VSS (ff_hot), so a pin held at 0.1
+to 0.5 V sees under 2.5 nA} 1840 955 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1170 0 0 {name=MPI l=0.13u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1140 0 1 {name=l96 sig_type=std_logic lab=VPR}
 C {lab_pin.sym} 280 1170 0 0 {name=l97 sig_type=std_logic lab=GPI}
 C {lab_pin.sym} 320 1200 0 1 {name=l98 sig_type=std_logic lab=XI}
@@ -177,12 +177,12 @@ C {lab_pin.sym} 600 1170 0 0 {name=l101 sig_type=std_logic lab=GNI}
 C {lab_pin.sym} 640 1200 0 1 {name=l102 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 640 1170 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {MNI: XI pull-down, equal to MNO} 560 1215 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1170 0 0 {name=MPH l=0.3u w=900u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1170 0 0 {name=MPH l=0.3u w=1200u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1140 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1170 0 0 {name=l105 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 960 1200 0 1 {name=l106 sig_type=std_logic lab=VPR}
 C {lab_pin.sym} 960 1170 0 1 {name=l107 sig_type=std_logic lab=VDD}
-T {MPH: header, 5 ohm at ss_cold; static during
+T {MPH: header, 4.4 ohm at ss_hot; static during
 INJECT, so its gate costs no energy a
 cycle. L=0.3u: a quarter of the minimum
 length's leakage for 1.4 times the
@@ -214,8 +214,8 @@ C {lab_pin.sym} 320 1400 0 1 {name=l120 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 280 1430 0 0 {name=l121 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 320 1460 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1430 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {MCL: clamp: holds VNR at 0.13 V on MPH's 0.4
-uA leakage at ff_hot, 0.05 to 0.1 V
+T {MCL: clamp: holds VNR at 0.13 V on MPH's 0.5
+uA leakage at ff_hot, 0.05 to 0.15 V
 where leakage is small} 240 1475 0 0 0.16 0.16 {}
 C {capa.sym} 620 1430 0 0 {name=CWRJ m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 620 1400 0 0 {name=l124 sig_type=std_logic lab=RINJ}

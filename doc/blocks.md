@@ -20,7 +20,7 @@ plan these follow is the project's architecture ("ermkick architecture", section
 | ek_amp | `XI XO VDD VSS IBP EN RESTORE DAMP RANGE` |
 | ek_reg | `VDD VSS XI EN HOLD RANGE IBP IREF AMP_OK` |
 | ek_ring | `VDD VSS EN RANGE IREF TC[30:0] TF[6:0] RINJ RCNT` |
-| ek_drv | `VDD VSS EN RINJ XI XO` |
+| ek_drv | `VDD VSS EN EN_AMP RINJ XI XO` |
 | ek_sq | `VDD VSS EN XI CLK` |
 | ek_ctrl (logic, d_cosim wrapper) | `VDD VSS SLEEP RSTN RANGE NINJ[8:0] TRIM_WE TRIM_IN[11:0] RCNT XCLK AMP_OK READY ASLEEP TRIM_OK EN_RING EN_DRV EN_AMP HOLD RESTORE DAMP TC[30:0] TF[6:0]` |
 | ermkick (top) | `VDD VSS XI XO CLK READY ASLEEP TRIM_OK SLEEP RSTN RANGE NINJ[8:0] TRIM_WE TRIM_IN[11:0]` |
@@ -38,9 +38,9 @@ plan these follow is the project's architecture ("ermkick architecture", section
 | TF[6:0] | ek_ctrl | ek_ring | fine trim, binary: TRIM[6:0] |
 | EN_RING | ek_ctrl | ek_ring EN | ring on in WAKE, INJECT, RESTORE; raised asynchronously while the macro is powered down and SLEEP is low (the level, not the edge) |
 | EN_DRV | ek_ctrl | ek_drv EN | driver on in INJECT only; it changes on falling edges of RCNT, while RINJ is low, so the driver passes whole RINJ cycles: exactly NINJ rising edges of RINJ while EN_DRV is high |
-| EN_AMP | ek_ctrl | ek_amp, ek_reg, ek_sq EN | analog on from the wake to the power-down; raised asynchronously with EN_RING |
+| EN_AMP | ek_ctrl | ek_amp, ek_reg, ek_sq EN; ek_drv EN_AMP | analog on from the wake to the power-down; raised asynchronously with EN_RING. In ek_drv it holds the off driver's rails inside VDD and VSS while the amplifier runs |
 | HOLD | ek_ctrl | ek_reg | WAKE, INJECT, RESTORE: the regulator's output held high, so the bias is the start bias that the limiter sets |
-| RESTORE | ek_ctrl | ek_amp | RESTORE state: XI tied to XO (M1 diode-connected, its own bias point) for 32 ring cycles |
+| RESTORE | ek_ctrl | ek_amp | RESTORE state: XI tied to XO through 25 kOhm (M1 at its own bias point with the crystal's swing) for 32 ring cycles, and the DC servo's references preset to the pins' DC |
 | DAMP | ek_ctrl | ek_amp | damper across XI-XO while powered down |
 | AMP_OK | ek_reg | ek_ctrl | detector above 80 % of its set point |
 
@@ -65,8 +65,16 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
 ## Other departures from the architecture, and why
 
 - **RESTORE ties XI to XO** through about 25 kOhm instead of tying both to VB, a replica of M1's
-  gate voltage: with XI tied to XO, M1 is diode-connected at the bias IB and sets exactly its own
-  gate voltage, with no replica branch, no replica mismatch and no replica current in RUN.
+  gate voltage. The steady DC of XI is not M1's gate voltage without signal: under the crystal's
+  swing M1 conducts in pulses, and its gate sits 60 to 130 mV lower at the same bias (weak
+  inversion, 0.36 Vpp). A replica without the swing misses it by that much; M1 itself, tied
+  through the pins, lands on it. What no RESTORE can know is the steady bias: if ek_reg holds IB
+  at k times the steady need until RESTORE ends, XI's DC at that moment is about n*V_T*ln(k)
+  high (34 mV at 10 MHz and 46 mV at 50 MHz for k = 2.5, benches/restore.py --held 2.5, tt).
+- **A DC servo holds XI's DC on XO's.** It senses M, the midpoint of the self-bias resistor (the
+  pins' mean, with no swing), against XF, XI's DC through 10 MOhm, and returns the difference as a
+  current into XI. A second path puts 6 times that current into XO near the loop's crossover,
+  which cancels the pole of M1 at its drain. RESTORE presets the servo's references.
 - **HOLD holds the regulator's output, not the detector.** A series limiter (MLIM, a copy of the
   start-bias diode) caps the bias at the start bias whatever the error amplifier asks; HOLD pulls
   the amplifier's output up, so the limiter sets the start bias. The detector stays on XI: a
@@ -76,9 +84,10 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
 - **No RANGE fingers in ek_drv.** Its output devices are sized for 30 ohm, the 50 MHz bound, and
   serve both ranges (the 10 MHz bound is 100 ohm). Switching fingers would need about 20 more
   transistors in every simulated cycle; the cost of the larger gates at 10 MHz is about 1.4 pJ a
-  cycle, 3 % of the injection's energy. Their off-state leakage is the cut's fault at ff_hot:
-  230 nA into each pin at 85 C (2.3 nA at tt), which ek_amp's 11 MOhm self-bias cannot hold
-  (signoff/pending, drv_leakage).
+  cycle, 3 % of the injection's energy. Off, the output devices sit on rails behind a header
+  and a footer, joined and held one diode above VSS (0.13 V at ff_hot), so the pull-ups have
+  1.1 V of reverse gate drive and the pull-downs see a pin at most a few tens of mV below their
+  source; 2.4 nA at most into a pin held at 0.1 to 0.5 V (ff_hot).
 - **RANGE in ek_amp also sets the bias mirror** (8 at 10 MHz, 32 at 50 MHz), so that the
   regulator's sink spans 0.1 to 3 uA over both ranges.
 - **ek_sq has no RANGE pin**: its first stage is sized for 50 MHz and its current (about 6 uA at

@@ -32,9 +32,6 @@ STOP_S = 77e-6
 READ_S = 5e-6
 READ_CYCLES = 40
 STEPS_PER_CYCLE = 25
-# The loop break moves the pairs' gates off M; their capacitance there (cgg of MAI and MAO at
-# the typical operating point, 57 fF and 51 fF) is put back as a capacitor.
-GATES_ON_M = "108f"
 
 
 def head(files, title):
@@ -142,12 +139,17 @@ def pm_deck(files, lb, x):
         "xamp xi xo vdd 0 ibp ena 0 0 rng m mg mlpd ek_amp_lb",
         "cmlpd mlpd 0 1",
         "rmlpd mlpd 0 1e15",
-        f"cgm m 0 {GATES_ON_M}",
+        "cgm m 0 100f",
         "lbrk m mg 1e9",
         "cbrk mg vt 1",
         "vt vt 0 dc 0 ac 1",
         ".control",
         "set num_threads=1",
+        # the break moves the pairs' gates off M: their capacitance at this operating point goes back
+        "op",
+        "let cg = @n.xamp.xmai.nsg13_lv_pmos[cgg] + @n.xamp.xmao.nsg13_lv_pmos[cgg]",
+        "echo RESULT cg_m $&cg",
+        "alter cgm = $&cg",
         "ac dec 40 100 100meg",
         "let t = -v(m)/v(mg)",
         "let tm = abs(t)",
@@ -187,7 +189,9 @@ def main():
     # phase margin at each crystal's steady bias
     pms = []
     for name, x in CASES:
-        r = results(eklib.run(pm_deck(files, lb, x), f"pm_{name}", wd), ["fc", "pm", "t_low"])
+        r = results(eklib.run(pm_deck(files, lb, x), f"pm_{name}", wd), ["fc", "pm", "t_low", "cg_m"])
+        if not 10e-15 < r["cg_m"] < 1e-12:
+            raise BenchError(f"{name}: the pairs' gate capacitance reads {r['cg_m']:.3g} F")
         emit(f"pm_{name}_deg", r["pm"])
         emit(f"fc_{name}_khz", r["fc"] / 1e3)
         emit(f"t_low_{name}", r["t_low"])

@@ -162,9 +162,9 @@ C {lab_pin.sym} 1880 910 0 0 {name=l93 sig_type=std_logic lab=GNO}
 C {lab_pin.sym} 1920 940 0 1 {name=l94 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 1920 910 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {MNO: XO pull-down: 21 ohm at ss_hot, 24 with
-MNF. Off, its source VNR sits 0.13 V
+MNF. Off, its source VNR sits 0.1 V
 above VSS (ff_hot), so a pin held at 0.1
-to 0.5 V sees under 2.5 nA} 1840 955 0 0 0.16 0.16 {}
+to 0.5 V sees under 2 nA} 1840 955 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1170 0 0 {name=MPI l=0.13u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1140 0 1 {name=l96 sig_type=std_logic lab=VPR}
 C {lab_pin.sym} 280 1170 0 0 {name=l97 sig_type=std_logic lab=GPI}
@@ -209,14 +209,16 @@ C {lab_pin.sym} 1920 1170 0 1 {name=l119 sig_type=std_logic lab=VSS}
 T {MJ2: only while the amplifier runs: in sleep
 nothing holds the rails and no current
 flows} 1840 1215 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1430 0 0 {name=MCL l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1430 0 0 {name=MCL l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1400 0 1 {name=l120 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 280 1430 0 0 {name=l121 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 320 1460 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1430 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {MCL: clamp: holds VNR at 0.13 V on MPH's 0.5
-uA leakage at ff_hot, 0.05 to 0.15 V
-where leakage is small} 240 1475 0 0 0.16 0.16 {}
+T {MCL: clamp: holds VNR at 0.1 V on MPH's 0.5
+uA leakage at ff_hot, lower where
+leakage is small. Sized for equal pin
+currents at 0.1 and 0.5 V (2 nA at
+ff_hot)} 240 1475 0 0 0.16 0.16 {}
 C {capa.sym} 620 1430 0 0 {name=CWRJ m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 620 1400 0 0 {name=l124 sig_type=std_logic lab=RINJ}
 C {lab_pin.sym} 620 1460 0 0 {name=l125 sig_type=std_logic lab=VSS}

@@ -85,9 +85,9 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
   serve both ranges (the 10 MHz bound is 100 ohm). Switching fingers would need about 20 more
   transistors in every simulated cycle; the cost of the larger gates at 10 MHz is about 1.4 pJ a
   cycle, 3 % of the injection's energy. Off, the output devices sit on rails behind a header
-  and a footer, joined and held one diode above VSS (0.13 V at ff_hot), so the pull-ups have
+  and a footer, joined and held one diode above VSS (0.1 V at ff_hot), so the pull-ups have
   1.1 V of reverse gate drive and the pull-downs see a pin at most a few tens of mV below their
-  source; 2.4 nA at most into a pin held at 0.1 to 0.5 V (ff_hot).
+  source; 2.0 nA at most into a pin held at 0.1 to 0.5 V (ff_hot).
 - **RANGE in ek_amp also sets the bias mirror** (8 at 10 MHz, 32 at 50 MHz), so that the
   regulator's sink spans 0.1 to 3 uA over both ranges.
 - **ek_sq has no RANGE pin**: its first stage is sized for 50 MHz and its current (about 6 uA at

@@ -16,7 +16,7 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | RESTORE cost 3 % of the amplitude at 10 MHz. | Its switch was 8 kOhm, not the 15 kOhm of the plan: across the pins it adds Re{1/(G + j omega C_L)}, about 1.1 kOhm, to R_m. | MR 0.3/1.6 um, 25 kOhm: about 1 % over the 32 cycles. |
 | ff_hot (1.26 V, 85 C, fast): the 10 MHz crystals stopped; with the regulator at its limit the amplitude decayed to nothing, XI's DC at 0.6 V and XO's at 0 (CI run, start-up benches' pre-run). | The tri-stated ek_drv sources 230 nA into each pin at ff_hot (2.3 nA at tt; DC operating point of ek_drv alone, EN low, pins at 0.2 V): its 96 um pull-ups at 85 C against ek_amp's 11 MOhm self-bias lift XI's DC by volts, M1 saturates and XO sits at VSS. | Not fixed in this cut (signoff/pending drv_leakage): the pull-ups' off-state needs a leakage under about 2 nA at 85 C fast (longer or stacked pull-ups, or a pin bias that a leak cannot move). |
 | ss_cold (1.14 V, -20 C, slow): the 10 MHz 40 ohm crystal's steady amplitude is 0.271 Vpp, under the 0.3 V window (CI run). | The start-bias limiter halves from tt to ss_cold (the reference's rhigh at its high corner, cold mobility) and the 40 ohm crystal needs nearly the same bias: the regulator sits on its limit. | Not fixed in this cut (signoff/pending reg_limiter_spread). |
-| ek_drv: the off-state fix by reverse gate drive alone, rails 0.25 V inside VDD and VSS (first try, ff_hot). | A raised pull-down rail is the source of its device for a pin below it: a pin at 0.1 V took 3.9 nA from a 0.25 V rail. A floating header rail does not sit inside VDD, the header's leakage lifts it to VDD. | The rails are joined when off and held by a diode (MCL) on the header's own leakage: 0.13 V at ff_hot, lower where leakage is small. The pull-up's rail then sits below every pin, and its gate is 1.1 V past it. 2.4 nA at a 0.1 V pin, 1.0 nA at the amplifier's DC (ff_hot). |
+| ek_drv: the off-state fix by reverse gate drive alone, rails 0.25 V inside VDD and VSS (first try, ff_hot). | A raised pull-down rail is the source of its device for a pin below it: a pin at 0.1 V took 3.9 nA from a 0.25 V rail. A floating header rail does not sit inside VDD, the header's leakage lifts it to VDD. | The rails are joined when off and held by a diode (MCL) on the header's own leakage: 0.1 V at ff_hot, lower where leakage is small. The pull-up's rail then sits below every pin, and its gate is 1.1 V past it. 2.0 nA at most for a pin held at 0.1 to 0.5 V, 1.0 nA at the amplifier's DC (ff_hot). |
 | ek_drv: the pin duty read 48.9 % at XO and 50.8 % at XI (50 MHz, ff_hot). | The bench's RINJ itself had 49.3 %: 1 ns source edges into the ring's output inverter, whose threshold is not VDD/2. | Bench: the ring's output stage is fed with sharp edges (the divide-by-two's) and RINJ's own duty is printed. The driver adds under 0.6 %. |
 | ek_amp: the first servo (one transconductor into XI, reference XF through 54 MOhm) pushed XO 150 mV away from XI within 30 us of RESTORE's end (10 MHz, tt). | XF lagged XI's DC by 50 us; the servo holds M, the pins' mean, on XF, so XO moved against every change of XI; XO's trough reached VSS, M1's current fell and XI rose further. | XF through 10 MOhm to its own 0.2 pF (2.5 us), preset at RESTORE. |
 | ek_amp: with the K path (the current into XO that cancels M1's pole) referred to XF, the hold rang for 100 us with 50 mV (10 MHz, tt). | At DC that path moved M1's current by 6 times the servo's, a loop through XF and M1's bias. | Its reference is M low-passed (RLP, CLP): the path has no gain at DC. RLP short (5 MOhm), because the end capacitance of a 20 MOhm rhigh on M cost 10 degrees. |

@@ -18,19 +18,22 @@ import ekx  # noqa: E402
 # at XI, IB held by a bench sink (IBP, the amplifier's mirror input). The driver injects a short
 # burst at the loaded frequency, releases with RINJ low, and RESTORE follows for 32 ring cycles,
 # as the logic sequences them. XI's DC over cycle 32 to 33 after the release is compared with
-# its DC over READ_CYCLES whole cycles ending SETTLE_CYCLES after RESTORE.
+# its DC over READ_CYCLES whole cycles ending `settle` cycles after RESTORE: the servo takes
+# about 100 cycles at 10 MHz to settle from the tie, with XO swinging up to 30 mV on the way.
+# Steps of T/30: only DC and the swing are read, and trapezoidal integration keeps the
+# crystal's energy at any step.
 RANGES = {
     "10m": dict(fs=10e6, rm=40.0, q=100e3, cl=5e-12, ibp=0.5e-6, rng=0, cpin=10e-12,
-                settle=100),
+                settle=300),
     "50m": dict(fs=50e6, rm=30.0, q=30e3, cl=4e-12, ibp=1.25e-6, rng=1, cpin=8e-12,
-                settle=250),
+                settle=800),
 }
 VPP_START = 0.38
 LEAD_CYCLES = 5
 BURST_CYCLES = 10
 RESTORE_CYCLES = 32
-READ_CYCLES = 20
-STEPS_PER_CYCLE = 50
+READ_CYCLES = 100
+STEPS_PER_CYCLE = 30
 HELD_DEFAULT = 1.0          # IB through the burst and RESTORE over the steady one
 
 
@@ -138,6 +141,12 @@ def main():
         if not np.any(m):
             raise BenchError(f"{name}: no samples 32 cycles after the release")
         dc_rel = float(np.trapezoid(xi[m], t[m]) / (t[m][-1] - t[m][0]))
+
+        # the tie's loss: the swing across the pins over cycle 31 against cycle 10, inside RESTORE
+        # (the first cycles carry the pins' DC return from the rails)
+        v10, v31 = [float(np.ptp((xi - xo)[(t >= t_rel + k * tp) & (t < t_rel + (k + 1) * tp)]))
+                    for k in (10, 31)]
+        emit(f"{name}_loss_pct", 100 * (1 - v31 / v10))
 
         settle = RANGES[rng]["settle"]
         dc_ss = whole_cycle_mean(t, xi, xi - xo, t_end + (settle - READ_CYCLES - 1) * tp, READ_CYCLES)

@@ -247,14 +247,14 @@ C {lab_pin.sym} 1280 1460 0 1 {name=l110 sig_type=std_logic lab=STI}
 C {lab_pin.sym} 1280 1430 0 1 {name=l111 sig_type=std_logic lab=VDD}
 T {MTI: servo tail, two units, 0.72 uA at tt: 10
 uS from the pair holds 10 nA within 3 mV} 1200 1475 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1430 0 0 {name=MAI l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1430 0 0 {name=MAI l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 1400 0 1 {name=l112 sig_type=std_logic lab=STI}
 C {lab_pin.sym} 1560 1430 0 0 {name=l113 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1600 1460 0 1 {name=l114 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 1600 1430 0 1 {name=l115 sig_type=std_logic lab=VDD}
 T {MAI: servo pair, M side; weak inversion, 16
 um2 for about 1 mV of offset} 1520 1475 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1430 0 0 {name=MBI l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1430 0 0 {name=MBI l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1400 0 1 {name=l116 sig_type=std_logic lab=STI}
 C {lab_pin.sym} 1880 1430 0 0 {name=l117 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 1920 1460 0 1 {name=l118 sig_type=std_logic lab=DB}

@@ -73,14 +73,14 @@ C {lab_pin.sym} 1240 390 0 0 {name=l37 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1280 420 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 390 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {MAOn2: NAND} 1200 435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 390 0 0 {name=MROp1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 390 0 0 {name=MROp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 360 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 390 0 0 {name=l41 sig_type=std_logic lab=RJ}
 C {lab_pin.sym} 1600 420 0 1 {name=l42 sig_type=std_logic lab=RO}
 C {lab_pin.sym} 1600 390 0 1 {name=l43 sig_type=std_logic lab=VDD}
 T {MROp1: NOR(RJ, ENB): XO pull-down gate; series
 pair sized to match the NAND's delay} 1520 435 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 390 0 0 {name=MROp2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 390 0 0 {name=MROp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 360 0 1 {name=l44 sig_type=std_logic lab=RO}
 C {lab_pin.sym} 1880 390 0 0 {name=l45 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1920 420 0 1 {name=l46 sig_type=std_logic lab=GNO}
@@ -122,13 +122,13 @@ C {lab_pin.sym} 1880 650 0 0 {name=l69 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1920 680 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 650 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {MAIn2: NAND} 1840 695 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 910 0 0 {name=MRIp1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 910 0 0 {name=MRIp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 880 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 910 0 0 {name=l73 sig_type=std_logic lab=RJB}
 C {lab_pin.sym} 320 940 0 1 {name=l74 sig_type=std_logic lab=RI}
 C {lab_pin.sym} 320 910 0 1 {name=l75 sig_type=std_logic lab=VDD}
 T {MRIp1: NOR(RJB, ENB): XI pull-down gate} 240 955 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 910 0 0 {name=MRIp2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 910 0 0 {name=MRIp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 880 0 1 {name=l76 sig_type=std_logic lab=RI}
 C {lab_pin.sym} 600 910 0 0 {name=l77 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 640 940 0 1 {name=l78 sig_type=std_logic lab=GNI}

@@ -40,7 +40,7 @@ plan these follow is the project's architecture ("ermkick architecture", section
 | EN_DRV | ek_ctrl | ek_drv EN | driver on in INJECT only; it changes on falling edges of RCNT, while RINJ is low, so the driver passes whole RINJ cycles: exactly NINJ rising edges of RINJ while EN_DRV is high |
 | EN_AMP | ek_ctrl | ek_amp, ek_reg, ek_sq EN; ek_drv EN_AMP | analog on from the wake to the power-down; raised asynchronously with EN_RING. In ek_drv it holds the off driver's rails inside VDD and VSS while the amplifier runs |
 | HOLD | ek_ctrl | ek_reg | WAKE, INJECT, RESTORE: the regulator's output held high, so the bias is the start bias that the limiter sets |
-| RESTORE | ek_ctrl | ek_amp | RESTORE state: XI tied to XO through 25 kOhm (M1 at its own bias point with the crystal's swing) for 32 ring cycles, and the DC servo's references preset to the pins' DC |
+| RESTORE | ek_ctrl | ek_amp | RESTORE state: XI tied to XO through 26 kOhm (M1 at its own bias point with the crystal's swing) for 32 ring cycles, and the DC servo's references preset to the pins' DC |
 | DAMP | ek_ctrl | ek_amp | damper across XI-XO while powered down |
 | AMP_OK | ek_reg | ek_ctrl | detector above 80 % of its set point |
 
@@ -64,7 +64,7 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
 
 ## Other departures from the architecture, and why
 
-- **RESTORE ties XI to XO** through about 25 kOhm instead of tying both to VB, a replica of M1's
+- **RESTORE ties XI to XO** through 26 kOhm of rhigh instead of tying both to VB, a replica of M1's
   gate voltage. The steady DC of XI is not M1's gate voltage without signal: under the crystal's
   swing M1 conducts in pulses, and its gate sits 60 to 130 mV lower at the same bias (weak
   inversion, 0.36 Vpp). A replica without the swing misses it by that much; M1 itself, tied

@@ -22,6 +22,7 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | ek_amp: with the K path (the current into XO that cancels M1's pole) referred to XF, the hold rang for 100 us with 50 mV (10 MHz, tt). | At DC that path moved M1's current by 6 times the servo's, a loop through XF and M1's bias. | Its reference is M low-passed (RLP, CLP): the path has no gain at DC. RLP short (5 MOhm), because the end capacitance of a 20 MOhm rhigh on M cost 10 degrees. |
 | ek_amp: the servo held 10 nA to 15 mV at ff_hot with the crystal running, 2 mV without it. | XI's DC (0.16 V) sat under its 0.19 V amplitude: XI and XO swung below VSS, the servo's output mirror at XI rectified, and the driver's off pull-down conducted into the pins at the trough (10 nA). | M1 at minimum length (20u/0.13u): its halo raises V_GS 0.1 V for gm/I within 7 %, so the troughs stay above VSS. The servo's output is a 45 nA mirror behind a gain stage, so rectification at XI costs a few nA. |
 | ek_amp: the servo's DC hold had up to 10 mV of offset (ff_hot, 50 MHz). | In weak inversion at 85 C a 1u/4u mirror whose output sits 0.23 V above its diode copies 18 % high; the output sits on XI, 0.25 to 0.45 V, the diode near 0.1 V. | The output mirror (MV, MO) at L=16u (7 %); the pair's load diode sized so its drain sits at V1, the other mirror's drain. |
+| ek_amp: at RESTORE's end the servo pushed XI up and XO down by 8 to 18 mV (10 MHz, tt). | The tie of two MOS switches rectified the pins' swing: its midpoint T sat 10 mV under the pins' mean, and the servo's references, preset to T, started off balance. M itself, the servo's sense node, still lagged the pins' return from the rails (2.75 MOhm). | The tie is rhigh (12.6 kOhm a side) with a small switch behind it, where the swing is small; RESTORE presets M to T as well. A transient of up to 15 mV remains: the pins' DC balance under the swing differs with and without the tie, and the servo takes about 100 cycles (10 MHz) to move from one to the other. |
 
 ## Benches and extractor
 

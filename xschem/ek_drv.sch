@@ -209,7 +209,7 @@ C {lab_pin.sym} 1920 1170 0 1 {name=l119 sig_type=std_logic lab=VSS}
 T {MJ2: only while the amplifier runs: in sleep
 nothing holds the rails and no current
 flows} 1840 1215 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1430 0 0 {name=MCL l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1430 0 0 {name=MCL l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1400 0 1 {name=l120 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 280 1430 0 0 {name=l121 sig_type=std_logic lab=VNR}
 C {lab_pin.sym} 320 1460 0 1 {name=l122 sig_type=std_logic lab=VSS}

@@ -20,7 +20,7 @@ import ekx  # noqa: E402
 # as the logic sequences them. XI's DC over cycle 32 to 33 after the release is compared with
 # its DC over READ_CYCLES whole cycles ending `settle` cycles after RESTORE: the servo takes
 # about 100 cycles at 10 MHz to settle from the tie, with XO swinging up to 30 mV on the way.
-# Steps of T/30: only DC and the swing are read, and trapezoidal integration keeps the
+# Steps of T/40: only DC and the swing are read, and trapezoidal integration keeps the
 # crystal's energy at any step.
 RANGES = {
     "10m": dict(fs=10e6, rm=40.0, q=100e3, cl=5e-12, ibp=0.5e-6, rng=0, cpin=10e-12,
@@ -33,7 +33,7 @@ LEAD_CYCLES = 5
 BURST_CYCLES = 10
 RESTORE_CYCLES = 32
 READ_CYCLES = 100
-STEPS_PER_CYCLE = 30
+STEPS_PER_CYCLE = 40
 HELD_DEFAULT = 1.0          # IB through the burst and RESTORE over the steady one
 
 

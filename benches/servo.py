@@ -21,7 +21,7 @@ CASES = [
 FORCE = 10e-9               # A forced into XI, both signs
 # Transient hold: 10 MHz, 40 ohm, started at 0.38 Vpp at XI. RESTORE holds the pins for
 # RESTORE_S, then the servo alone; the force flips sign at FLIP_S. Each sign is read over the
-# READ_S before its end. Steps of T/25: only DC is read here, and trapezoidal integration keeps
+# READ_S before its end. Steps of T/40: only DC is read here, and trapezoidal integration keeps
 # the crystal's energy at any step.
 HOLD_CASE = "10m_r40"
 VPP_START = 0.38
@@ -31,7 +31,7 @@ FLIP_S = 40e-6
 STOP_S = 77e-6
 READ_S = 5e-6
 READ_CYCLES = 40
-STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 40
 
 
 def head(files, title):

@@ -23,6 +23,9 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | ek_amp: the servo held 10 nA to 15 mV at ff_hot with the crystal running, 2 mV without it. | XI's DC (0.16 V) sat under its 0.19 V amplitude: XI and XO swung below VSS, the servo's output mirror at XI rectified, and the driver's off pull-down conducted into the pins at the trough (10 nA). | M1 at minimum length (20u/0.13u): its halo raises V_GS 0.1 V for gm/I within 7 %, so the troughs stay above VSS. The servo's output is a 45 nA mirror behind a gain stage, so rectification at XI costs a few nA. |
 | ek_amp: the servo's DC hold had up to 10 mV of offset (ff_hot, 50 MHz). | In weak inversion at 85 C a 1u/4u mirror whose output sits 0.23 V above its diode copies 18 % high; the output sits on XI, 0.25 to 0.45 V, the diode near 0.1 V. | The output mirror (MV, MO) at L=16u (7 %); the pair's load diode sized so its drain sits at V1, the other mirror's drain. |
 | ek_amp: at RESTORE's end the servo pushed XI up and XO down by 8 to 18 mV (10 MHz, tt). | The tie of two MOS switches rectified the pins' swing: its midpoint T sat 10 mV under the pins' mean, and the servo's references, preset to T, started off balance. M itself, the servo's sense node, still lagged the pins' return from the rails (2.75 MOhm). | The tie is rhigh (12.6 kOhm a side) with a small switch behind it, where the swing is small; RESTORE presets M to T as well. A transient of up to 15 mV remains: the pins' DC balance under the swing differs with and without the tie, and the servo takes about 100 cycles (10 MHz) to move from one to the other. |
+| ek_amp (servo bench): XI - XO read in 2 us windows wobbled by 5 mV with a 20 us period. | The windows held no whole number of cycles: trapezoidal integration at T/25 runs the crystal 0.5 % slow, and a fraction of a 0.35 V swing stayed in each mean. | Means over whole cycles, from one rising zero crossing of XI - XO to another. |
+| ek_amp and ek_drv (benches): figures printed as a vector of thousands of values, or scaled by a waveform. | In an ngspice control block, `vdd` names the node's vector, not the deck's parameter. | The supply's value is written into the deck by the bench. |
+| ek_amp (servo and restore benches): a transient stopped on a time step too small at ss_hot and at 1.26 V, -20 C. | Not isolated: ngspice named the supply node behind the bench's 1 nH, with largest steps of T/25 and T/30. | Largest step T/40, which ran at those corners. |
 
 ## Benches and extractor
 

@@ -77,9 +77,9 @@ C {sg13g2_pr/cap_cmim.sym} 940 390 0 0 {name=C1 model=cap_cmim w=66.5u l=66.5u m
 C {lab_pin.sym} 940 360 0 0 {name=l28 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 940 420 0 0 {name=l29 sig_type=std_logic lab=VSS}
 T {C1: XI load: with the 1 pF pad, RS's end
-(0.3 pF) and the devices, C_L = 4.0 pF
-between the pins at 50 MHz (measured:
-i_m/(omega V_m) - C_0)} 880 435 0 0 0.16 0.16 {}
+(0.16 pF) and the devices, 4.05 pF
+between the pins at 50 MHz (.ac at the
+steady bias, tt), as in the first cut} 880 435 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 390 0 0 {name=C2 model=cap_cmim w=68.0u l=68.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 360 0 0 {name=l30 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 1260 420 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -246,7 +246,8 @@ C {lab_pin.sym} 1240 1430 0 0 {name=l109 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1280 1460 0 1 {name=l110 sig_type=std_logic lab=STI}
 C {lab_pin.sym} 1280 1430 0 1 {name=l111 sig_type=std_logic lab=VDD}
 T {MTI: servo tail, two units, 0.72 uA at tt: 10
-uS from the pair holds 10 nA within 3 mV} 1200 1475 0 0 0.16 0.16 {}
+uS from the pair; 10 nA moves XI - XO by
+2 to 5 mV} 1200 1475 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1430 0 0 {name=MAI l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 1400 0 1 {name=l112 sig_type=std_logic lab=STI}
 C {lab_pin.sym} 1560 1430 0 0 {name=l113 sig_type=std_logic lab=M}

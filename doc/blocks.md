@@ -66,11 +66,11 @@ steady amplitude, and so the landing of a fixed NINJ, independent of the supply.
 
 - **RESTORE ties XI to XO** through 26 kOhm of rhigh instead of tying both to VB, a replica of M1's
   gate voltage. The steady DC of XI is not M1's gate voltage without signal: under the crystal's
-  swing M1 conducts in pulses, and its gate sits 60 to 130 mV lower at the same bias (weak
-  inversion, 0.36 Vpp). A replica without the swing misses it by that much; M1 itself, tied
+  swing M1 conducts in pulses, and its gate sits 40 to 90 mV lower at the same bias (10 MHz,
+  0.31 to 0.39 Vpp). A replica without the swing misses it by that much; M1 itself, tied
   through the pins, lands on it. What no RESTORE can know is the steady bias: if ek_reg holds IB
   at k times the steady need until RESTORE ends, XI's DC at that moment is about n*V_T*ln(k)
-  high (34 mV at 10 MHz and 46 mV at 50 MHz for k = 2.5, benches/restore.py --held 2.5, tt).
+  high (41 mV at 10 MHz and 47 mV at 50 MHz for k = 2.5, tt).
 - **A DC servo holds XI's DC on XO's.** It senses M, the midpoint of the self-bias resistor (the
   pins' mean, with no swing), against XF, XI's DC through 10 MOhm, and returns the difference as a
   current into XI. A second path puts 6 times that current into XO near the loop's crossover,

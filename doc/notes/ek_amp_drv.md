@@ -101,6 +101,12 @@ RESTORE ends, XI's DC at that moment lies about n*V_T*ln(k) high: with k = 2.5 t
 +40.7 mV at 10 MHz and +46.5 mV at 50 MHz (`.venv/bin/python benches/restore.py --held 2.5`,
 tt, 2026-12-23). The 20 mV of the requirement then holds for k up to about 1.5.
 
+In the whole macro's wake (`signoff sim signoff/ermkick.toml startup_10m_r40 --corner tt -j 1`,
+2026-12-23, with the first cut's ek_reg) XI's DC 32 cycles after the release reads +29.8 mV.
+Through RESTORE IBP sits at 0.769 V against 0.805 V in steady state: the held bias is about 2.7
+times the steady one, and XI's DC in RESTORE (270 mV against 240 mV) is M1's balance at that
+bias. The same run gives 214.2 cycles of start-up, 0.391 Vpp, 33.3 uW and 12.0 nJ.
+
 ## 5. Benches
 
 The benches and their cost on one core are listed below (the `user` time of each `signoff sim`

@@ -186,7 +186,7 @@ class Bench:
         self.vdd = self.c["vdd"]
         self.wd = eklib.workdir(f"loop_{rng}_{self.c['name']}")
         self.header = eklib.header(self.wd)
-        self.cells = eklib.cells(self.wd, ["ek_amp", "ek_reg", "ek_sq"])
+        self.cells = eklib.cells(self.wd, ["ek_amp", "ek_reg", "ek_sq", "ek_ring", "ek_drv"])
         self.f_nom = eklib.F_NOM[rng]
         self.sim_s = 0.0
         self.points = 0.0
@@ -200,10 +200,13 @@ class Bench:
                 f".include {self.header}",
                 f".include {self.cells}",
                 f".include {eklib.ROOT / 'benches' / 'xtal.sp'}",
-                f"vdd vdd 0 {self.vdd}",
+                f".include {eklib.ROOT / 'benches' / 'supply.sp'}",
+                f"vsup vsrc 0 {self.vdd}",
+                "xsup vsrc vdd 0 ek_vdd",
                 f"vrng rng 0 {self.vdd if self.rng == '50m' else 0}",
-                # IREF into a 0.4 V source from VDD: stands for ek_ring's diode
-                "vir vdd iref 0.4",
+                # the blocks that load XI, XO and IREF in RUN: ek_ring and ek_drv disabled
+                "xring vdd 0 0 rng iref " + " ".join(["0"] * 38) + " rinj rcnt ek_ring",
+                "xdrv vdd 0 0 rinj xi xo ek_drv",
                 ".option method=trap reltol=1e-3"]
 
     def core(self, esr, im0, q_div=1.0, hold="0"):
@@ -221,7 +224,7 @@ class Bench:
             f"xx xi xo 0 xtal fs={fs:.10g} rm={x['rm']} q={x['q'] / q_div:.9g} im0={im0:.9g} tic=0.1n",
             "xamp xi xo vdd 0 iba vdd 0 0 rng ek_amp",
             "vma iba ibn 0",                      # i(vma): ek_amp's bias (out of its IBP)
-            f"xreg vdd 0 xi vdd {hold} rng ibr iref ampok ek_reg",
+            f"xreg vdd 0 xi vdd {hold} 0 0 rng ibr iref ampok ek_reg",
             # ek_reg's IBP sinks from a diode equal to ek_amp's MPD
             "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
             "vmr ibd ibr 0",                      # i(vmr): ek_reg's sink current
@@ -301,7 +304,7 @@ class Bench:
         dt = -c[1] / (2 * c[0])
         ts = t[j] + dt
         ipk = float(np.polyval(c, dt))
-        skip = {"vdd", "rng", "iref", "hold", "son", "xx.m1", "ibr", "ibn"}
+        skip = {"vdd", "vsrc", "xsup.n1", "rng", "iref", "hold", "son", "xx.m1", "ibr", "ibn"}
         ics = []
         for n in names:
             nl = n.lower()
@@ -354,7 +357,7 @@ class Bench:
             # zero crossings (whole periods), so XI stays continuous
             f"vam am 0 pwl(0 0 {t1} 0 {t1 + 1e-12} 1 {t2} 1 {t2 + 1e-12} -1)",
             f"bxi xi 0 v = {op['XI0']:.9g} + {a:.9g}*(1 + {EPS_DET}*v(am))*sin({2 * math.pi * f:.9g}*time)",
-            "xreg vdd 0 xi vdd 0 rng ibr iref ampok ek_reg",
+            "xreg vdd 0 xi vdd 0 0 0 rng ibr iref ampok ek_reg",
             "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
             "vmr ibd ibr 0",
             ".save v(xi) v(xreg.det)",
@@ -384,7 +387,7 @@ class Bench:
     # ------------------------------------------------ 4. the rest by .ac
     def ac(self, esr, op):
         base = [f"bxi xi 0 v = {op['XI0']:.9g}",
-                "xreg vdd 0 xi vdd 0 rng ibr iref ampok ek_reg",
+                "xreg vdd 0 xi vdd 0 0 0 rng ibr iref ampok ek_reg",
                 "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
                 "vmr ibd ibr 0"]
         lo, hi, step = op["DET0"] - 0.05, op["DET0"] + 0.05, 0.05e-3

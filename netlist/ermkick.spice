@@ -21,7 +21,7 @@
 xamp XI XO VDD VSS IBP EN_AMP RESTORE DAMP RANGE ek_amp
 
 * amplitude regulator and reference: IB into IBP, IREF to the ring, AMP_OK to the logic
-xreg VDD VSS XI EN_AMP HOLD RANGE IBP IREF AMP_OK ek_reg
+xreg VDD VSS XI EN_AMP HOLD RESTORE EN_RING RANGE IBP IREF AMP_OK ek_reg
 
 * injection oscillator: five-stage starved ring on its own rail, coarse + fine trim
 xring VDD_RING VSS EN_RING RANGE IREF TC[30] TC[29] TC[28] TC[27] TC[26] TC[25] TC[24] TC[23] TC[22] TC[21] TC[20] TC[19] TC[18] TC[17] TC[16] TC[15] TC[14] TC[13] TC[12] TC[11] TC[10] TC[9] TC[8] TC[7] TC[6] TC[5] TC[4] TC[3] TC[2] TC[1] TC[0]

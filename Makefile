@@ -99,3 +99,11 @@ test: setup netlist-check rtl-test rtl-cosim pytest signoff
 demo: setup
 	set -o pipefail; $(PY) benches/startup.py --range 10m --esr 40 | tee build/demo_startup_10m_r40.txt
 	$(PY) benches/plot_startup.py build/bench/startup_10m_r40_tt doc/startup_10m_r40.png
+
+# The regulator loop's closed-loop step over at least 3/w_c at tt, both ranges: overshoot and
+# the margin it implies beside the margin of the loop gain (about 40 CPU-minutes).
+.PHONY: loop-check
+loop-check: setup
+	set -o pipefail; $(PY) benches/loop.py --range 10m --long-step | tee build/loop_check_10m.txt
+	set -o pipefail; $(PY) benches/loop.py --range 50m --long-step | tee build/loop_check_50m.txt
+	@grep -hE '^(pm_deg|step_overshoot_pct|step_overshoot_pm_deg|step_record_x_crossover|step_model_error_pct) ' build/loop_check_10m.txt build/loop_check_50m.txt

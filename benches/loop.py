@@ -163,6 +163,7 @@ TAIL_FROM = 0.4             # fraction of an open-loop run after which its ramp 
 MAX_OP_ERROR = 5.0          # %, amplitude's distance from its equilibrium at I0, b/(p_e*A0)
 MAX_BIAS_DRIFT = 5.0        # %, the bias's drift at the end of step 1 over an open-loop record
 MAX_TAIL_MISFIT = 10.0      # %, drift of DET's fast part over the fitted tail, of DET's largest response
+MAX_STEP_ERROR = 5.0        # %, the loop model's closed-loop step against the simulated one, of the step
 
 KEEP_RAW = False            # design work only: keep the raw files
 JOBS = 2                    # crystals simulated side by side (wall time; CPU time is the sum)
@@ -195,19 +196,24 @@ class Bench:
         eklib.spiceinit(self.wd)
 
     # ---------------------------------------------------------------- decks
-    def head(self, title):
-        return [title,
-                f".include {self.header}",
-                f".include {self.cells}",
-                f".include {eklib.ROOT / 'benches' / 'xtal.sp'}",
-                f".include {eklib.ROOT / 'benches' / 'supply.sp'}",
-                f"vsup vsrc 0 {self.vdd}",
-                "xsup vsrc vdd 0 ek_vdd",
-                f"vrng rng 0 {self.vdd if self.rng == '50m' else 0}",
-                # the blocks that load XI, XO and IREF in RUN: ek_ring and ek_drv disabled
-                "xring vdd 0 0 rng iref " + " ".join(["0"] * 38) + " rinj rcnt ek_ring",
-                "xdrv vdd 0 0 rinj xi xo ek_drv",
-                ".option method=trap reltol=1e-3"]
+    def head(self, title, loads=True):
+        """Deck header. Runs with the crystal get the bench supply and every block that loads
+        XI, XO and IREF in RUN (ek_ring and ek_drv disabled); ek_reg's own runs get neither."""
+        L = [title,
+             f".include {self.header}",
+             f".include {self.cells}",
+             f".include {eklib.ROOT / 'benches' / 'xtal.sp'}",
+             f".include {eklib.ROOT / 'benches' / 'supply.sp'}",
+             f"vrng rng 0 {self.vdd if self.rng == '50m' else 0}",
+             ".option method=trap reltol=1e-3 chgtol=1e-12"]
+        if loads:
+            L += [f"vsup vsrc 0 {self.vdd}",
+                  "xsup vsrc vdd 0 ek_vdd",
+                  "xring vdd 0 0 rng iref " + " ".join(["0"] * 38) + " rinj rcnt ek_ring",
+                  "xdrv vdd 0 0 rinj xi xo ek_drv"]
+        else:
+            L += [f"vdd vdd 0 {self.vdd}"]
+        return L
 
     def core(self, esr, im0, q_div=1.0, hold="0"):
         x = eklib.CRYSTALS[(self.rng, esr)]
@@ -224,7 +230,8 @@ class Bench:
             f"xx xi xo 0 xtal fs={fs:.10g} rm={x['rm']} q={x['q'] / q_div:.9g} im0={im0:.9g} tic=0.1n",
             "xamp xi xo vdd 0 iba vdd 0 0 rng ek_amp",
             "vma iba ibn 0",                      # i(vma): ek_amp's bias (out of its IBP)
-            f"xreg vdd 0 xi vdd {hold} 0 0 rng ibr iref ampok ek_reg",
+            f"xreg vddr 0 xi vdd {hold} 0 0 rng ibr iref ampok ek_reg",
+            "vpreg vdd vddr 0",                   # i(vpreg): ek_reg's supply current
             # ek_reg's IBP sinks from a diode equal to ek_amp's MPD
             "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
             "vmr ibd ibr 0",                      # i(vmr): ek_reg's sink current
@@ -289,7 +296,7 @@ class Bench:
         op = dict(A0=float(np.mean(env.vpp)), f=float(len(env) / (env.t1[-1] - env.t0[0])),
                   I0=float(np.mean(cm("i(vmr)"))), VC0=float(np.mean(cm("v(xreg.vc)"))),
                   DET0=float(np.mean(cm("v(xreg.det)"))), XI0=float(np.mean(cm("v(xi)"))),
-                  XO0=float(np.mean(cm("v(xo)"))))
+                  XO0=float(np.mean(cm("v(xo)"))), IREG=float(np.mean(cm("i(vpreg)"))))
         ir = cm("i(vmr)")
         op["I_drift"] = looplin.line_fit(env.tc, ir)[0] / op["I0"] * (1000 / op["f"])  # per 1,000 cycles
         # the state at the last positive peak of the motional current
@@ -304,7 +311,7 @@ class Bench:
         dt = -c[1] / (2 * c[0])
         ts = t[j] + dt
         ipk = float(np.polyval(c, dt))
-        skip = {"vdd", "vsrc", "xsup.n1", "rng", "iref", "hold", "son", "xx.m1", "ibr", "ibn"}
+        skip = {"vdd", "vddr", "vsrc", "xsup.n1", "rng", "iref", "hold", "son", "xx.m1", "ibr", "ibn"}
         ics = []
         for n in names:
             nl = n.lower()
@@ -351,7 +358,7 @@ class Bench:
         n = N_DET[self.rng]
         t1, t2, t3 = n * T, 2 * n * T, 3 * n * T
         a = op["A0"] / 2
-        L = self.head(f"ermkick loop {self.rng}: peak detector, ideal sine at XI ({esr} ohm operating point)")
+        L = self.head(f"ermkick loop {self.rng}: peak detector, ideal sine at XI ({esr} ohm operating point)", loads=False)
         L += [
             # XI: a sine of amplitude a*(1 + eps_d*m(t)) about XI's steady DC; the steps fall on
             # zero crossings (whole periods), so XI stays continuous
@@ -391,7 +398,7 @@ class Bench:
                 "xpd ibd ibd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
                 "vmr ibd ibr 0"]
         lo, hi, step = op["DET0"] - 0.05, op["DET0"] + 0.05, 0.05e-3
-        L = self.head(f"ermkick loop {self.rng}: regulator DC sweep of DET ({esr} ohm operating point)")
+        L = self.head(f"ermkick loop {self.rng}: regulator DC sweep of DET ({esr} ohm operating point)", loads=False)
         L += base + [f"vdet xreg.det 0 dc {op['DET0']:.9g}",
                      ".control", f"dc vdet {lo:.9g} {hi:.9g} {step:.9g}",
                      f"wrdata dcsweep_r{esr}.txt i(vmr)", ".endc", ".end"]
@@ -404,21 +411,28 @@ class Bench:
                              f"{k.size} times (want once)")
         k = int(k[0])
         vs = v[k] + (op["I0"] - i[k]) * (v[k + 1] - v[k]) / (i[k + 1] - i[k])
-        L = self.head(f"ermkick loop {self.rng}: regulator .ac from DET ({esr} ohm operating point)")
+        L = self.head(f"ermkick loop {self.rng}: regulator .ac from DET ({esr} ohm operating point)", loads=False)
         L += base + [f"vdet xreg.det 0 dc {vs:.9g} ac 1",
                      ".control", "op", "print i(vmr)", "ac dec 40 0.1 1e9",
-                     f"wrdata acsweep_r{esr}.txt real(i(vmr)) imag(i(vmr))", ".endc", ".end"]
+                     f"wrdata acsweep_r{esr}.txt real(i(vmr)) imag(i(vmr))",
+                     # the start bias: DET at VSS drives VC to its rail, and the limiter sets the sink
+                     "alter @vdet[dc] = 0", "op", "let i_limit = i(vmr)", "print i_limit",
+                     ".endc", ".end"]
         log = self.run("\n".join(L) + "\n", f"ac_r{esr}")
         m = re.search(r"i\(vmr\)\s*=\s*([-0-9.eE+]+)", log)
         if not m:
             raise BenchError("ac run: no operating-point sink current printed")
         i_op = float(m.group(1))
+        m = re.search(r"i_limit\s*=\s*([-0-9.eE+]+)", log)
+        if not m:
+            raise BenchError("ac run: no start-bias (limiter) current printed")
+        i_limit = float(m.group(1))
         if abs(i_op / op["I0"] - 1) > 0.01:
             raise BenchError(f"ac run: sink current {i_op:.4g} A at the DET found, not I0 {op['I0']:.4g} A")
         a = np.loadtxt(self.wd / f"acsweep_r{esr}.txt")
         w = 2 * math.pi * a[:, 0]
         G = a[:, 1] + 1j * a[:, 3]
-        return dict(w=w, G=G, vdet=vs)
+        return dict(w=w, G=G, vdet=vs, i_limit=i_limit)
 
 
 def antisym(rp, rm, key):
@@ -427,7 +441,7 @@ def antisym(rp, rm, key):
     return 0.5 * (rp[key] - ym), rp[key], ym
 
 
-def crystal(b, esr, cross_check):
+def crystal(b, esr, cross_check, long_step=False):
     """Steps 1 to 6 of the module text for one crystal; returns the figures' values."""
     rng = b.rng
     op = b.settle(esr)
@@ -488,6 +502,7 @@ def crystal(b, esr, cross_check):
                k_mis=abs(k_plus - k_minus) / abs(K_i) * 100,
                p_mis=abs(p_plus - p_minus) / p_e * 100,
                h_insitu=ip["r"] / ia["r"], b_eps=b_eps, ia=ia, ip=ip, vdet_ac=acr["vdet"],
+               i_limit=acr["i_limit"],
                T_open=float(rp["t"][-1]))
     out["problems"] = []
     for key, LL in [("", L), ("_env", Lenv), ("_tran", Ltr)]:
@@ -515,6 +530,9 @@ def crystal(b, esr, cross_check):
     if cross_check and out["wc_low"] is not None:
         # 6. closed-loop step +-STEP_FRAC*I0 of extra sink, antisymmetric half
         n = N_STEP[rng]
+        if long_step:
+            # make loop-check: the record covers at least 3/w_c of the lowest crossover
+            n = max(n, int(math.ceil(3.0 / out["wc_low"] * f)))
         inj = STEP_FRAC * I0
         sp = b.restart(esr, op, "closed loop, extra sink +", f"sp_r{esr}",
                        sink=f"bamp ibn 0 i = i(vmr) + {inj:.9g}", ncyc=n)
@@ -541,6 +559,8 @@ def crystal(b, esr, cross_check):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--range", choices=["10m", "50m"], required=True)
+    ap.add_argument("--long-step", action="store_true",
+                    help="closed-loop step of at least 3/w_c (make loop-check)")
     a = ap.parse_args()
     t_start = time.time()
     b = Bench(a.range)
@@ -548,7 +568,7 @@ def main():
     # the two crystals run side by side, one ngspice process (one thread) each; JOBS = 1 runs
     # them one after the other
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        fut = {esr: ex.submit(crystal, b, esr, esr == hi) for esr in (hi, lo)}
+        fut = {esr: ex.submit(crystal, b, esr, esr == hi, a.long_step) for esr in (hi, lo)}
         res = {esr: fu.result() for esr, fu in fut.items()}
     bad = []
     for esr in (hi, lo):
@@ -559,6 +579,9 @@ def main():
         emit("f_ss_hz" + sfx, op["f"], "{:.9g}")
         emit("i0_ua" + sfx, op["I0"] * 1e6)            # ek_reg's sink; ek_amp's bias is 8 times
         emit("vc0_v" + sfx, op["VC0"])
+        emit("reg_power_uw" + sfx, op["IREG"] * b.vdd * 1e6)       # ek_reg's own supply
+        emit("start_bias_ua" + sfx, r["i_limit"] * 1e6)           # the limiter, ek_reg's sink
+        emit("start_over_need" + sfx, r["i_limit"] / op["I0"])
         emit("det0_v" + sfx, op["DET0"])
         emit("xi_dc_v" + sfx, op["XI0"])
         emit("xi_minus_xo_mv" + sfx, (op["XI0"] - op["XO0"]) * 1e3)
@@ -610,7 +633,18 @@ def main():
             emit("step_overshoot_pct", r["step_os"])
             emit("step_overshoot_model_pct", r["step_os_model"])
             emit("step_model_error_pct", r["step_err"])
+            if not r["step_err"] <= MAX_STEP_ERROR:
+                bad.append(f"{esr} ohm: the loop model's closed-loop step is {r['step_err']:.3g} % off "
+                           f"the simulated step (limit {MAX_STEP_ERROR:g} %)")
             emit("step_record_x_crossover", r["step_wc"])
+            # the margin a loop of one integrator and one further pole needs for that overshoot
+            os_ = r["step_os"] / 100
+            if os_ > 0:
+                z = -math.log(os_) / math.sqrt(math.pi ** 2 + math.log(os_) ** 2)
+                pm_os = math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z * z)))
+            else:
+                pm_os = 76.3        # no overshoot: 76 degrees or more
+            emit("step_overshoot_pm_deg", pm_os)
             emit("step_final_share", r["step_y_end"])
             emit("step_final_share_model", r["step_y_pred_end"])
     # the stricter reading: the smaller margin of the range's lowest- and highest-ESR crystals
@@ -620,6 +654,11 @@ def main():
         emit("crossover_krad_s", res[worst]["wc"] * 1e-3)
         emit("dc_loop_gain", res[worst]["L0"])
         emit("pm_esr_ohm", worst, "{:d}")
+    # static error: the two crystals need biases 3 to 4 times apart
+    amps = [res[e]["op"]["A0"] for e in (hi, lo)]
+    emit("amp_spread_pct", (max(amps) / min(amps) - 1) * 100)
+    # start bias over the need of the range's highest-ESR crystal, the one that needs the most
+    emit("start_over_need", res[hi]["i_limit"] / res[hi]["op"]["I0"])
     emit("sim_cpu_s", b.sim_s)                        # ngspice runs, summed over both crystals
     if b.tran_s > 0:
         emit("steps_per_s", b.points / b.tran_s)      # transient steps a second, one thread

@@ -246,22 +246,22 @@ C {lab_pin.sym} 920 1690 0 0 {name=l149 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 960 1720 0 1 {name=l150 sig_type=std_logic lab=DV0}
 C {lab_pin.sym} 960 1690 0 1 {name=l151 sig_type=std_logic lab=VDD}
 T {MPDV: divider on with EN} 880 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1260 1690 0 0 {name=RD1 w=0.5u l=49u model=rhigh body=VSS spiceprefix=X b=8 m=1}
+C {sg13g2_pr/rhigh.sym} 1260 1690 0 0 {name=RD1 w=0.5u l=47.8u model=rhigh body=VSS spiceprefix=X b=8 m=1}
 C {lab_pin.sym} 1260 1660 0 0 {name=l152 sig_type=std_logic lab=DV0}
 C {lab_pin.sym} 1260 1720 0 0 {name=l153 sig_type=std_logic lab=VRS}
-T {RD1: 0.36 of the 4 MOhm divider} 1200 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1580 1690 0 0 {name=RD2 w=0.5u l=24.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RD1: 0.352 of the 4 MOhm divider} 1200 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1580 1690 0 0 {name=RD2 w=0.5u l=26.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1580 1660 0 0 {name=l154 sig_type=std_logic lab=VRS}
 C {lab_pin.sym} 1580 1720 0 0 {name=l155 sig_type=std_logic lab=VR80}
-T {RD2: 0.020: 0.2 VSET} 1520 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1900 1690 0 0 {name=RD2B w=0.5u l=4.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RD2: 0.0216: 0.2 VSET} 1520 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1900 1690 0 0 {name=RD2B w=0.5u l=5.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1660 0 0 {name=l156 sig_type=std_logic lab=VR80}
 C {lab_pin.sym} 1900 1720 0 0 {name=l157 sig_type=std_logic lab=VR76}
-T {RD2B: 0.004: 0.04 VSET, AMP_OK's hysteresis} 1840 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 300 1950 0 0 {name=RD3 w=0.5u l=46.4u model=rhigh body=VSS spiceprefix=X b=1 m=1}
+T {RD2B: 0.0043: 0.04 VSET, AMP_OK's hysteresis} 1840 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 300 1950 0 0 {name=RD3 w=0.5u l=50.2u model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 300 1920 0 0 {name=l158 sig_type=std_logic lab=VR76}
 C {lab_pin.sym} 300 1980 0 0 {name=l159 sig_type=std_logic lab=VR}
-T {RD3: 0.076: VSET = 0.100 VDD} 240 1995 0 0 0.16 0.16 {}
+T {RD3: 0.082: VSET = 0.108 VDD, 0.42 Vpp at XI typical} 240 1995 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 620 1950 0 0 {name=RD4 w=0.5u l=66u model=rhigh body=VSS spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 620 1920 0 0 {name=l160 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 620 1980 0 0 {name=l161 sig_type=std_logic lab=VSS}
@@ -302,271 +302,303 @@ C {lab_pin.sym} 920 2210 0 0 {name=l181 sig_type=std_logic lab=DG}
 C {lab_pin.sym} 960 2240 0 1 {name=l182 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 960 2210 0 1 {name=l183 sig_type=std_logic lab=VSS}
 T {MD2: peak detector follower, unit 2 of 2} 880 2255 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2210 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 2210 0 0 {name=CD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2180 0 0 {name=l184 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1260 2240 0 0 {name=l185 sig_type=std_logic lab=VSS}
-T {CD: 0.6 pF: droop 0.2 uA/CD} 1200 2255 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 2210 0 0 {name=MID1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 2180 0 1 {name=l186 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 1560 2210 0 0 {name=l187 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1600 2240 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1600 2210 0 1 {name=l189 sig_type=std_logic lab=VSS}
-T {MID1: detector sink unit 1 of 2} 1520 2255 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2210 0 0 {name=MID2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2180 0 1 {name=l190 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 1880 2210 0 0 {name=l191 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1920 2240 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 2210 0 1 {name=l193 sig_type=std_logic lab=VSS}
-T {MID2: detector sink unit 2 of 2} 1840 2255 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2470 0 0 {name=MRS1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2440 0 1 {name=l194 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 2470 0 0 {name=l195 sig_type=std_logic lab=VRS}
-C {lab_pin.sym} 320 2500 0 1 {name=l196 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 320 2470 0 1 {name=l197 sig_type=std_logic lab=VSS}
-T {MRS1: replica at VR + VSET, unit 1 of 2} 240 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2470 0 0 {name=MRS2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2440 0 1 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 2470 0 0 {name=l199 sig_type=std_logic lab=VRS}
-C {lab_pin.sym} 640 2500 0 1 {name=l200 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 640 2470 0 1 {name=l201 sig_type=std_logic lab=VSS}
-T {MRS2: replica at VR + VSET, unit 2 of 2} 560 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2470 0 0 {name=MIR1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2440 0 1 {name=l202 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 920 2470 0 0 {name=l203 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 960 2500 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 2470 0 1 {name=l205 sig_type=std_logic lab=VSS}
-T {MIR1: replica sink unit 1 of 2} 880 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2470 0 0 {name=MIR2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2440 0 1 {name=l206 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 1240 2470 0 0 {name=l207 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1280 2500 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 2470 0 1 {name=l209 sig_type=std_logic lab=VSS}
-T {MIR2: replica sink unit 2 of 2} 1200 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 2470 0 0 {name=MR81 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 2440 0 1 {name=l210 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1560 2470 0 0 {name=l211 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1600 2500 0 1 {name=l212 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 1600 2470 0 1 {name=l213 sig_type=std_logic lab=VSS}
-T {MR81: AMP_OK replica, unit 1 of 2} 1520 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2470 0 0 {name=MR82 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2440 0 1 {name=l214 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 2470 0 0 {name=l215 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1920 2500 0 1 {name=l216 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 1920 2470 0 1 {name=l217 sig_type=std_logic lab=VSS}
-T {MR82: AMP_OK replica, unit 2 of 2} 1840 2515 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2730 0 0 {name=MIR81 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2700 0 1 {name=l218 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 280 2730 0 0 {name=l219 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 320 2760 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2730 0 1 {name=l221 sig_type=std_logic lab=VSS}
-T {MIR81: AMP_OK replica sink unit 1 of 2} 240 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2730 0 0 {name=MIR82 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2700 0 1 {name=l222 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 600 2730 0 0 {name=l223 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 640 2760 0 1 {name=l224 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 2730 0 1 {name=l225 sig_type=std_logic lab=VSS}
-T {MIR82: AMP_OK replica sink unit 2 of 2} 560 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2730 0 0 {name=MOT l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2700 0 1 {name=l226 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 2730 0 0 {name=l227 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 960 2760 0 1 {name=l228 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 960 2730 0 1 {name=l229 sig_type=std_logic lab=VDD}
-T {MOT: tail 0.4 uA, 4 units} 880 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2730 0 0 {name=MOA1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2700 0 1 {name=l230 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1240 2730 0 0 {name=l231 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 1280 2760 0 1 {name=l232 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 1280 2730 0 1 {name=l233 sig_type=std_logic lab=VDD}
-T {MOA1: pair, replica side, unit 1 of 2 (ABBA)} 1200 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 2730 0 0 {name=MOA2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 2700 0 1 {name=l234 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1560 2730 0 0 {name=l235 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 1600 2760 0 1 {name=l236 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 1600 2730 0 1 {name=l237 sig_type=std_logic lab=VDD}
-T {MOA2: pair, replica side, unit 2 of 2} 1520 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2730 0 0 {name=MOB1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 2700 0 1 {name=l238 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1880 2730 0 0 {name=l239 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 1920 2760 0 1 {name=l240 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1920 2730 0 1 {name=l241 sig_type=std_logic lab=VDD}
-T {MOB1: pair, detector side, unit 1 of 2} 1840 2775 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2990 0 0 {name=MOB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2960 0 1 {name=l242 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 280 2990 0 0 {name=l243 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 320 3020 0 1 {name=l244 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 320 2990 0 1 {name=l245 sig_type=std_logic lab=VDD}
-T {MOB2: pair, detector side, unit 2 of 2} 240 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2990 0 0 {name=MOL1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2960 0 1 {name=l246 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 600 2990 0 0 {name=l247 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 640 3020 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 2990 0 1 {name=l249 sig_type=std_logic lab=VSS}
-T {MOL1: load diode, long for gain and match} 560 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2990 0 0 {name=MOL2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2960 0 1 {name=l250 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 920 2990 0 0 {name=l251 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 960 3020 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 2990 0 1 {name=l253 sig_type=std_logic lab=VSS}
-T {MOL2: load mirror output} 880 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2990 0 0 {name=MSWn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2960 0 1 {name=l254 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1240 2990 0 0 {name=l255 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1280 3020 0 1 {name=l256 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1280 2990 0 1 {name=l257 sig_type=std_logic lab=VSS}
-T {MSWn: HOLD opens the output, VC is kept} 1200 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 2990 0 0 {name=MSWp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 2960 0 1 {name=l258 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1560 2990 0 0 {name=l259 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 1600 3020 0 1 {name=l260 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1600 2990 0 1 {name=l261 sig_type=std_logic lab=VDD}
-T {MSWp: HOLD opens the output, VC is kept} 1520 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 2990 0 0 {name=CVC model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 2960 0 0 {name=l262 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1900 3020 0 0 {name=l263 sig_type=std_logic lab=VSS}
-T {CVC: 4 pF: output pole, and VC's hold} 1840 3035 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3250 0 0 {name=MVL l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3220 0 1 {name=l264 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 3250 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 3280 0 1 {name=l266 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 320 3250 0 1 {name=l267 sig_type=std_logic lab=VDD}
-T {MVL: off-state leak: a long sleep drifts VC up to the start bias} 240 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 3250 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 3220 0 1 {name=l268 sig_type=std_logic lab=MBD}
-C {lab_pin.sym} 600 3250 0 0 {name=l269 sig_type=std_logic lab=VC}
+T {CD: 0.15 pF at 50 MHz: pole 0.2 uA/(nVt CD), 4 times the direct path's crossover} 1200 2255 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 2210 0 0 {name=CDX model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 2180 0 0 {name=l186 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1580 2240 0 0 {name=l187 sig_type=std_logic lab=VSS}
+T {CDX: 0.6 pF more at 10 MHz: the same droop a cycle as at 50 MHz} 1520 2255 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2210 0 0 {name=MDX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2180 0 1 {name=l188 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1880 2210 0 0 {name=l189 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 1920 2240 0 1 {name=l190 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1920 2210 0 1 {name=l191 sig_type=std_logic lab=VSS}
+T {MDX: CDX in at 10 MHz} 1840 2255 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2470 0 0 {name=MDXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2440 0 1 {name=l192 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 280 2470 0 0 {name=l193 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 320 2500 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2470 0 1 {name=l195 sig_type=std_logic lab=VSS}
+T {MDXP: CDX's plate held low at 50 MHz} 240 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2470 0 0 {name=MIGn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2440 0 1 {name=l196 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 600 2470 0 0 {name=l197 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 640 2500 0 1 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 2470 0 1 {name=l199 sig_type=std_logic lab=VSS}
+T {MIGn: RANGE inverter} 560 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2470 0 0 {name=MIGp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2440 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2470 0 0 {name=l201 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 960 2500 0 1 {name=l202 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 960 2470 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {MIGp: RANGE inverter} 880 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2470 0 0 {name=MID1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2440 0 1 {name=l204 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1240 2470 0 0 {name=l205 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 1280 2500 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2470 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {MID1: detector sink unit 1 of 2} 1200 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 2470 0 0 {name=MID2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 2440 0 1 {name=l208 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1560 2470 0 0 {name=l209 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 1600 2500 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 2470 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {MID2: detector sink unit 2 of 2} 1520 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2470 0 0 {name=MRS1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2440 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 2470 0 0 {name=l213 sig_type=std_logic lab=VRS}
+C {lab_pin.sym} 1920 2500 0 1 {name=l214 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 1920 2470 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {MRS1: replica at VR + VSET, unit 1 of 2} 1840 2515 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2730 0 0 {name=MRS2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2700 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 2730 0 0 {name=l217 sig_type=std_logic lab=VRS}
+C {lab_pin.sym} 320 2760 0 1 {name=l218 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 320 2730 0 1 {name=l219 sig_type=std_logic lab=VSS}
+T {MRS2: replica at VR + VSET, unit 2 of 2} 240 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2730 0 0 {name=MIR1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2700 0 1 {name=l220 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 600 2730 0 0 {name=l221 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 640 2760 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 2730 0 1 {name=l223 sig_type=std_logic lab=VSS}
+T {MIR1: replica sink unit 1 of 2} 560 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2730 0 0 {name=MIR2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2700 0 1 {name=l224 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 920 2730 0 0 {name=l225 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 960 2760 0 1 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 2730 0 1 {name=l227 sig_type=std_logic lab=VSS}
+T {MIR2: replica sink unit 2 of 2} 880 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2730 0 0 {name=MR81 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2700 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 2730 0 0 {name=l229 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1280 2760 0 1 {name=l230 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 1280 2730 0 1 {name=l231 sig_type=std_logic lab=VSS}
+T {MR81: AMP_OK replica, unit 1 of 2} 1200 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 2730 0 0 {name=MR82 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 2700 0 1 {name=l232 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 2730 0 0 {name=l233 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1600 2760 0 1 {name=l234 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 1600 2730 0 1 {name=l235 sig_type=std_logic lab=VSS}
+T {MR82: AMP_OK replica, unit 2 of 2} 1520 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2730 0 0 {name=MIR81 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2700 0 1 {name=l236 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 1880 2730 0 0 {name=l237 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 1920 2760 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 2730 0 1 {name=l239 sig_type=std_logic lab=VSS}
+T {MIR81: AMP_OK replica sink unit 1 of 2} 1840 2775 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2990 0 0 {name=MIR82 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2960 0 1 {name=l240 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 280 2990 0 0 {name=l241 sig_type=std_logic lab=NB2}
+C {lab_pin.sym} 320 3020 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2990 0 1 {name=l243 sig_type=std_logic lab=VSS}
+T {MIR82: AMP_OK replica sink unit 2 of 2} 240 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2990 0 0 {name=MOT l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2960 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 2990 0 0 {name=l245 sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 640 3020 0 1 {name=l246 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 640 2990 0 1 {name=l247 sig_type=std_logic lab=VDD}
+T {MOT: tail 0.4 uA, 4 units} 560 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2990 0 0 {name=MOA1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2960 0 1 {name=l248 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 920 2990 0 0 {name=l249 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 960 3020 0 1 {name=l250 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 960 2990 0 1 {name=l251 sig_type=std_logic lab=VDD}
+T {MOA1: pair, replica side, unit 1 of 2 (ABBA)} 880 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2990 0 0 {name=MOA2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2960 0 1 {name=l252 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 1240 2990 0 0 {name=l253 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 1280 3020 0 1 {name=l254 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 1280 2990 0 1 {name=l255 sig_type=std_logic lab=VDD}
+T {MOA2: pair, replica side, unit 2 of 2} 1200 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 2990 0 0 {name=MOB1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 2960 0 1 {name=l256 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 1560 2990 0 0 {name=l257 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1600 3020 0 1 {name=l258 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1600 2990 0 1 {name=l259 sig_type=std_logic lab=VDD}
+T {MOB1: pair, detector side, unit 1 of 2} 1520 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2990 0 0 {name=MOB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 2960 0 1 {name=l260 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 1880 2990 0 0 {name=l261 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1920 3020 0 1 {name=l262 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1920 2990 0 1 {name=l263 sig_type=std_logic lab=VDD}
+T {MOB2: pair, detector side, unit 2 of 2} 1840 3035 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3250 0 0 {name=MOL1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3220 0 1 {name=l264 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 280 3250 0 0 {name=l265 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 320 3280 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3250 0 1 {name=l267 sig_type=std_logic lab=VSS}
+T {MOL1: load diode, long for gain and match} 240 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3250 0 0 {name=MOL2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3220 0 1 {name=l268 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 600 3250 0 0 {name=l269 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 640 3280 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3250 0 1 {name=l271 sig_type=std_logic lab=VSS}
-T {MB: sink: ln IB near linear in VC, 0.1 to 3 uA} 560 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3250 0 0 {name=MLIM l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3220 0 1 {name=l272 sig_type=std_logic lab=IBP}
-C {lab_pin.sym} 920 3250 0 0 {name=l273 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 960 3280 0 1 {name=l274 sig_type=std_logic lab=MBD}
-C {lab_pin.sym} 960 3250 0 1 {name=l275 sig_type=std_logic lab=VSS}
-T {MLIM: limiter: 4 x MSD caps the sink at the start bias} 880 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3250 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3220 0 1 {name=l276 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 1240 3250 0 0 {name=l277 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 1280 3280 0 1 {name=l278 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 3250 0 1 {name=l279 sig_type=std_logic lab=VSS}
-T {MSD: start-bias diode, unit of MLIM} 1200 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3250 0 0 {name=MPS l=2u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 3220 0 1 {name=l280 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1560 3250 0 0 {name=l281 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1600 3280 0 1 {name=l282 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 1600 3250 0 1 {name=l283 sig_type=std_logic lab=VDD}
-T {MPS: 10 MHz limit / 4, PTAT over rppd} 1520 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3250 0 0 {name=MPSX l=2u w=16.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 3220 0 1 {name=l284 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 3250 0 0 {name=l285 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1920 3280 0 1 {name=l286 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 1920 3250 0 1 {name=l287 sig_type=std_logic lab=VDD}
-T {MPSX: 50 MHz part of the limit / 4} 1840 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3510 0 0 {name=MSX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3480 0 1 {name=l288 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 280 3510 0 0 {name=l289 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 320 3540 0 1 {name=l290 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 320 3510 0 1 {name=l291 sig_type=std_logic lab=VSS}
-T {MSX: adds the 50 MHz part with RANGE} 240 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 620 3510 0 0 {name=RCF w=0.5u l=67.6u model=rhigh body=VSS spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 620 3480 0 0 {name=l292 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 620 3540 0 0 {name=l293 sig_type=std_logic lab=DETF}
-T {RCF: 2 MOhm with CCF: the detector's ripple off the comparator} 560 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 940 3510 0 0 {name=CCF model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 3480 0 0 {name=l294 sig_type=std_logic lab=DETF}
-C {lab_pin.sym} 940 3540 0 0 {name=l295 sig_type=std_logic lab=VSS}
-T {CCF: 0.2 pF: 0.4 us with RCF} 880 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3510 0 0 {name=MCT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3480 0 1 {name=l296 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 3510 0 0 {name=l297 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1280 3540 0 1 {name=l298 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1280 3510 0 1 {name=l299 sig_type=std_logic lab=VDD}
-T {MCT: comparator tail 0.2 uA} 1200 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MCA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 3480 0 1 {name=l300 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1560 3510 0 0 {name=l301 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 1600 3540 0 1 {name=l302 sig_type=std_logic lab=CD1}
+T {MOL2: load mirror output} 560 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 940 3250 0 0 {name=RL w=0.5u l=74u model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 940 3220 0 0 {name=l272 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 940 3280 0 0 {name=l273 sig_type=std_logic lab=OD}
+T {RL: sets the gain near 4 and the output pole with CVC} 880 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3250 0 0 {name=MSWn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3220 0 1 {name=l274 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1240 3250 0 0 {name=l275 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1280 3280 0 1 {name=l276 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1280 3250 0 1 {name=l277 sig_type=std_logic lab=VSS}
+T {MSWn: HOLD opens the output, VC is kept} 1200 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3250 0 0 {name=MSWp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 3220 0 1 {name=l278 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1560 3250 0 0 {name=l279 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 1600 3280 0 1 {name=l280 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1600 3250 0 1 {name=l281 sig_type=std_logic lab=VDD}
+T {MSWp: HOLD opens the output, VC is kept} 1520 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 3250 0 0 {name=CVC model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 3220 0 0 {name=l282 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1900 3280 0 0 {name=l283 sig_type=std_logic lab=VSS}
+T {CVC: 1.6 pF: output pole 0.6 Mrad/s with RL, and VC's hold} 1840 3295 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3510 0 0 {name=MVL l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3480 0 1 {name=l284 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 3510 0 0 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 3540 0 1 {name=l286 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 320 3510 0 1 {name=l287 sig_type=std_logic lab=VDD}
+T {MVL: off-state leak: a long sleep drifts VC up to the start bias} 240 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3510 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3480 0 1 {name=l288 sig_type=std_logic lab=MBD}
+C {lab_pin.sym} 600 3510 0 0 {name=l289 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 640 3540 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 3510 0 1 {name=l291 sig_type=std_logic lab=VSS}
+T {MB: sink: ln IB near linear in VC, 0.1 to 3 uA} 560 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3510 0 0 {name=MLIM l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3480 0 1 {name=l292 sig_type=std_logic lab=IBP}
+C {lab_pin.sym} 920 3510 0 0 {name=l293 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 960 3540 0 1 {name=l294 sig_type=std_logic lab=MBD}
+C {lab_pin.sym} 960 3510 0 1 {name=l295 sig_type=std_logic lab=VSS}
+T {MLIM: limiter: 4 x MSD caps the sink at the start bias} 880 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3510 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3480 0 1 {name=l296 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1240 3510 0 0 {name=l297 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1280 3540 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 3510 0 1 {name=l299 sig_type=std_logic lab=VSS}
+T {MSD: start-bias diode, unit of MLIM} 1200 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MPS l=2u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 3480 0 1 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 3510 0 0 {name=l301 sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 1600 3540 0 1 {name=l302 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1600 3510 0 1 {name=l303 sig_type=std_logic lab=VDD}
-T {MCA: comparator pair, threshold side} 1520 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 3480 0 1 {name=l304 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=DETF}
-C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=CMP}
+T {MPS: 10 MHz limit / 4, PTAT over rppd} 1520 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MPSX l=2u w=16.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3480 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1920 3510 0 1 {name=l307 sig_type=std_logic lab=VDD}
-T {MCB: comparator pair, detector side} 1840 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3770 0 0 {name=MCL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3740 0 1 {name=l308 sig_type=std_logic lab=CD1}
-C {lab_pin.sym} 280 3770 0 0 {name=l309 sig_type=std_logic lab=CD1}
-C {lab_pin.sym} 320 3800 0 1 {name=l310 sig_type=std_logic lab=VSS}
+T {MPSX: 50 MHz part of the limit / 4} 1840 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3770 0 0 {name=MSX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3740 0 1 {name=l308 sig_type=std_logic lab=SX}
+C {lab_pin.sym} 280 3770 0 0 {name=l309 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 320 3800 0 1 {name=l310 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 320 3770 0 1 {name=l311 sig_type=std_logic lab=VSS}
-T {MCL1: comparator load} 240 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 3770 0 0 {name=MCL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 3740 0 1 {name=l312 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 600 3770 0 0 {name=l313 sig_type=std_logic lab=CD1}
-C {lab_pin.sym} 640 3800 0 1 {name=l314 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 3770 0 1 {name=l315 sig_type=std_logic lab=VSS}
-T {MCL2: comparator load output} 560 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3770 0 0 {name=MCPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3740 0 1 {name=l316 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 920 3770 0 0 {name=l317 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 960 3800 0 1 {name=l318 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 3770 0 1 {name=l319 sig_type=std_logic lab=VSS}
-T {MCPD: CMP low in sleep, nothing fights it there} 880 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3770 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3740 0 1 {name=l320 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1240 3770 0 0 {name=l321 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1280 3800 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 3770 0 1 {name=l323 sig_type=std_logic lab=VSS}
-T {MNR1: AMP_OK = NOR(CMP, ENB)} 1200 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 3770 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 3740 0 1 {name=l324 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1560 3770 0 0 {name=l325 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1600 3800 0 1 {name=l326 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1600 3770 0 1 {name=l327 sig_type=std_logic lab=VSS}
-T {MNR2: AMP_OK = NOR(CMP, ENB)} 1520 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3770 0 0 {name=MPR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 3740 0 1 {name=l328 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 3770 0 0 {name=l329 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1920 3800 0 1 {name=l330 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 1920 3770 0 1 {name=l331 sig_type=std_logic lab=VDD}
-T {MPR1: AMP_OK = NOR(CMP, ENB)} 1840 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4030 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4000 0 1 {name=l332 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 280 4030 0 0 {name=l333 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 320 4060 0 1 {name=l334 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 320 4030 0 1 {name=l335 sig_type=std_logic lab=VDD}
-T {MPR2: AMP_OK = NOR(CMP, ENB)} 240 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 4030 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4000 0 1 {name=l336 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 600 4030 0 0 {name=l337 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 640 4060 0 1 {name=l338 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 4030 0 1 {name=l339 sig_type=std_logic lab=VSS}
-T {MIOn: AMP_OK inverter for the hysteresis} 560 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4030 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4000 0 1 {name=l340 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 4030 0 0 {name=l341 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 960 4060 0 1 {name=l342 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 960 4030 0 1 {name=l343 sig_type=std_logic lab=VDD}
-T {MIOp: AMP_OK inverter} 880 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4030 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4000 0 1 {name=l344 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1240 4030 0 0 {name=l345 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 1280 4060 0 1 {name=l346 sig_type=std_logic lab=VR80}
-C {lab_pin.sym} 1280 4030 0 1 {name=l347 sig_type=std_logic lab=VSS}
-T {MH8n: threshold 0.80 VSET while AMP_OK is low} 1200 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 4030 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 4000 0 1 {name=l348 sig_type=std_logic lab=VR80}
-C {lab_pin.sym} 1560 4030 0 0 {name=l349 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1600 4060 0 1 {name=l350 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1600 4030 0 1 {name=l351 sig_type=std_logic lab=VDD}
-T {MH8p: threshold 0.80 VSET} 1520 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4030 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 4000 0 1 {name=l352 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1880 4030 0 0 {name=l353 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1920 4060 0 1 {name=l354 sig_type=std_logic lab=VR76}
-C {lab_pin.sym} 1920 4030 0 1 {name=l355 sig_type=std_logic lab=VSS}
-T {MH7n: threshold 0.76 VSET while AMP_OK is high} 1840 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4290 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4260 0 1 {name=l356 sig_type=std_logic lab=VR76}
-C {lab_pin.sym} 280 4290 0 0 {name=l357 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 320 4320 0 1 {name=l358 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 320 4290 0 1 {name=l359 sig_type=std_logic lab=VDD}
-T {MH7p: threshold 0.76 VSET} 240 4335 0 0 0.16 0.16 {}
+T {MSX: adds the 50 MHz part with RANGE} 240 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 620 3770 0 0 {name=RCF w=0.5u l=67.6u model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 620 3740 0 0 {name=l312 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 620 3800 0 0 {name=l313 sig_type=std_logic lab=DETF}
+T {RCF: 2 MOhm with CCF: the detector's ripple off the comparator} 560 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 940 3770 0 0 {name=CCF model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 3740 0 0 {name=l314 sig_type=std_logic lab=DETF}
+C {lab_pin.sym} 940 3800 0 0 {name=l315 sig_type=std_logic lab=VSS}
+T {CCF: 0.2 pF: 0.4 us with RCF} 880 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3770 0 0 {name=MCT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3740 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 3770 0 0 {name=l317 sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 1280 3800 0 1 {name=l318 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1280 3770 0 1 {name=l319 sig_type=std_logic lab=VDD}
+T {MCT: comparator tail 0.2 uA} 1200 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3770 0 0 {name=MCA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 3740 0 1 {name=l320 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1560 3770 0 0 {name=l321 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 1600 3800 0 1 {name=l322 sig_type=std_logic lab=CD1}
+C {lab_pin.sym} 1600 3770 0 1 {name=l323 sig_type=std_logic lab=VDD}
+T {MCA: comparator pair, threshold side} 1520 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3770 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3740 0 1 {name=l324 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1880 3770 0 0 {name=l325 sig_type=std_logic lab=DETF}
+C {lab_pin.sym} 1920 3800 0 1 {name=l326 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1920 3770 0 1 {name=l327 sig_type=std_logic lab=VDD}
+T {MCB: comparator pair, detector side} 1840 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4030 0 0 {name=MCL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4000 0 1 {name=l328 sig_type=std_logic lab=CD1}
+C {lab_pin.sym} 280 4030 0 0 {name=l329 sig_type=std_logic lab=CD1}
+C {lab_pin.sym} 320 4060 0 1 {name=l330 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 4030 0 1 {name=l331 sig_type=std_logic lab=VSS}
+T {MCL1: comparator load} 240 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4030 0 0 {name=MCL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4000 0 1 {name=l332 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 600 4030 0 0 {name=l333 sig_type=std_logic lab=CD1}
+C {lab_pin.sym} 640 4060 0 1 {name=l334 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 4030 0 1 {name=l335 sig_type=std_logic lab=VSS}
+T {MCL2: comparator load output} 560 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4030 0 0 {name=MCPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4000 0 1 {name=l336 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 920 4030 0 0 {name=l337 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 960 4060 0 1 {name=l338 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 4030 0 1 {name=l339 sig_type=std_logic lab=VSS}
+T {MCPD: CMP low in sleep, nothing fights it there} 880 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4030 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4000 0 1 {name=l340 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1240 4030 0 0 {name=l341 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1280 4060 0 1 {name=l342 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 4030 0 1 {name=l343 sig_type=std_logic lab=VSS}
+T {MNR1: AMP_OK = NOR(CMP, ENB)} 1200 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 4030 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 4000 0 1 {name=l344 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1560 4030 0 0 {name=l345 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1600 4060 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 4030 0 1 {name=l347 sig_type=std_logic lab=VSS}
+T {MNR2: AMP_OK = NOR(CMP, ENB)} 1520 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 4030 0 0 {name=MPR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 4000 0 1 {name=l348 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 4030 0 0 {name=l349 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1920 4060 0 1 {name=l350 sig_type=std_logic lab=NR2}
+C {lab_pin.sym} 1920 4030 0 1 {name=l351 sig_type=std_logic lab=VDD}
+T {MPR1: AMP_OK = NOR(CMP, ENB)} 1840 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4290 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4260 0 1 {name=l352 sig_type=std_logic lab=NR2}
+C {lab_pin.sym} 280 4290 0 0 {name=l353 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 320 4320 0 1 {name=l354 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 320 4290 0 1 {name=l355 sig_type=std_logic lab=VDD}
+T {MPR2: AMP_OK = NOR(CMP, ENB)} 240 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4290 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4260 0 1 {name=l356 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 600 4290 0 0 {name=l357 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 640 4320 0 1 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 4290 0 1 {name=l359 sig_type=std_logic lab=VSS}
+T {MIOn: AMP_OK inverter for the hysteresis} 560 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4290 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4260 0 1 {name=l360 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 4290 0 0 {name=l361 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 960 4320 0 1 {name=l362 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 960 4290 0 1 {name=l363 sig_type=std_logic lab=VDD}
+T {MIOp: AMP_OK inverter} 880 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4290 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4260 0 1 {name=l364 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1240 4290 0 0 {name=l365 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 1280 4320 0 1 {name=l366 sig_type=std_logic lab=VR80}
+C {lab_pin.sym} 1280 4290 0 1 {name=l367 sig_type=std_logic lab=VSS}
+T {MH8n: threshold 0.80 VSET while AMP_OK is low} 1200 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 4290 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 4260 0 1 {name=l368 sig_type=std_logic lab=VR80}
+C {lab_pin.sym} 1560 4290 0 0 {name=l369 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1600 4320 0 1 {name=l370 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1600 4290 0 1 {name=l371 sig_type=std_logic lab=VDD}
+T {MH8p: threshold 0.80 VSET} 1520 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4290 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 4260 0 1 {name=l372 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1880 4290 0 0 {name=l373 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1920 4320 0 1 {name=l374 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 1920 4290 0 1 {name=l375 sig_type=std_logic lab=VSS}
+T {MH7n: threshold 0.76 VSET while AMP_OK is high} 1840 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4550 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4520 0 1 {name=l376 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 280 4550 0 0 {name=l377 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 320 4580 0 1 {name=l378 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 320 4550 0 1 {name=l379 sig_type=std_logic lab=VDD}
+T {MH7p: threshold 0.76 VSET} 240 4595 0 0 0.16 0.16 {}

@@ -18,7 +18,7 @@ plan these follow is the project's architecture ("ermkick architecture", section
 | cell | ports |
 |---|---|
 | ek_amp | `XI XO VDD VSS IBP EN RESTORE DAMP RANGE` |
-| ek_reg | `VDD VSS XI EN HOLD RANGE IBP IREF AMP_OK` |
+| ek_reg | `VDD VSS XI EN HOLD RESTORE EN_RING RANGE IBP IREF AMP_OK` |
 | ek_ring | `VDD VSS EN RANGE IREF TC[30:0] TF[6:0] RINJ RCNT` |
 | ek_drv | `VDD VSS EN RINJ XI XO` |
 | ek_sq | `VDD VSS EN XI CLK` |
@@ -30,19 +30,19 @@ plan these follow is the project's architecture ("ermkick architecture", section
 | net | from | to | meaning |
 |---|---|---|---|
 | IBP | ek_amp (PMOS diode to VDD) | ek_reg (sinks the bias current) | the amplifier's bias, mirrored up inside ek_amp |
-| IREF | ek_ring (PMOS diode to VDD) | ek_reg (sinks 1 uA) | reference current from the reference core, present in sleep too; 0.75 to 1.3 uA over process, its temperature coefficient is not controlled (between 1/R and PTAT/R) |
+| IREF | ek_ring (PMOS diode to VDD) | ek_reg (sinks 1 uA) | reference current, PTAT over rppd, sunk only while EN_RING is high: 0.94 uA at tt, 0.65 (ss_cold), 0.94 (ss_hot), 1.35 uA (ff_hot), with the sink's drain at VDD - 0.4 V |
 | RINJ | ek_ring | ek_drv | the injection clock; the driver puts RINJ on XO and its inverse on XI |
 | RCNT | ek_ring | ek_ctrl | the ring two stages after RINJ (same polarity, 0.2 of a period later), the logic's clock from WAKE to RESTORE |
 | CLK | ek_sq | port CLK and ek_ctrl's XCLK | the squared crystal clock |
 | TC[30:0] | ek_ctrl | ek_ring | coarse trim, thermometer: TC[i] = 1 when the coarse code TRIM[11:7] is above i |
 | TF[6:0] | ek_ctrl | ek_ring | fine trim, binary: TRIM[6:0] |
-| EN_RING | ek_ctrl | ek_ring EN | ring on in WAKE, INJECT, RESTORE; raised asynchronously while the macro is powered down and SLEEP is low (the level, not the edge) |
+| EN_RING | ek_ctrl | ek_ring EN, ek_reg (IREF on) | ring on in WAKE, INJECT, RESTORE; raised asynchronously while the macro is powered down and SLEEP is low (the level, not the edge) |
 | EN_DRV | ek_ctrl | ek_drv EN | driver on in INJECT only; it changes on falling edges of RCNT, while RINJ is low, so the driver passes whole RINJ cycles: exactly NINJ rising edges of RINJ while EN_DRV is high |
 | EN_AMP | ek_ctrl | ek_amp, ek_reg, ek_sq EN | analog on from the wake to the power-down; raised asynchronously with EN_RING |
-| HOLD | ek_ctrl | ek_reg | WAKE, INJECT, RESTORE: the regulator's output held high, so the bias is the start bias that the limiter sets |
-| RESTORE | ek_ctrl | ek_amp | RESTORE state: XI tied to XO (M1 diode-connected, its own bias point) for 32 ring cycles |
+| HOLD | ek_ctrl | ek_reg | WAKE, INJECT, RESTORE: the error amplifier's output is opened and VC keeps its value, so the amplifier keeps its last bias (never above the start bias that the limiter sets) |
+| RESTORE | ek_ctrl | ek_amp, ek_reg | RESTORE state: XI tied to XO (M1 diode-connected, its own bias point) for 32 ring cycles; the detector's coupling node DG is held at VR in ek_reg |
 | DAMP | ek_ctrl | ek_amp | damper across XI-XO while powered down |
-| AMP_OK | ek_reg | ek_ctrl | detector above 80 % of its set point |
+| AMP_OK | ek_reg | ek_ctrl | detector above 80 % of its set point, released below 76 %; low whenever EN is low |
 
 ## Trim code
 

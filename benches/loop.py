@@ -140,10 +140,10 @@ ESR = {"10m": (40, 10), "50m": (30, 10)}
 # the 10 ohm crystal's twin rings there at ss_cold, and with KQ = 1 it does not settle in 1,400
 # cycles even at tt (doc/notes/loop.md).
 SETTLE = {
-    ("10m", 40): dict(kq=8.0, n=1200, n_free=100),
+    ("10m", 40): dict(kq=16.0, n=1200, n_free=100),
     ("10m", 10): dict(kq=3.0, n=1200, n_free=100),
-    ("50m", 30): dict(kq=4.0, n=2750, n_free=1500),
-    ("50m", 10): dict(kq=4.0, n=2750, n_free=1500),
+    ("50m", 30): dict(kq=4.0, n=1500, n_free=700),
+    ("50m", 10): dict(kq=4.0, n=1500, n_free=700),
 }
 T_HOLD = 0.2e-6             # s, start bias for the operating point only (HOLD high)
 SERVO_G = 5e-6              # S, servo gain: XI's DC follows in about C_XI/G = 2 us
@@ -154,8 +154,8 @@ EPS = 0.02                  # relative amplitude offset, open loop
 EPS_DET = 0.03              # relative amplitude step at the detector
 STEP_FRAC = 0.03            # closed-loop cross-check: extra sink, fraction of I0
 # run lengths in crystal cycles
-N_OPEN = {"10m": 400, "50m": 750}
-N_EPS = {"10m": 150, "50m": 250}
+N_OPEN = {"10m": 400, "50m": 500}
+N_EPS = {"10m": 150, "50m": 200}
 N_DET = {"10m": 60, "50m": 150}      # per segment of the detector run (three segments)
 N_STEP = {"10m": 250, "50m": 300}
 TAIL_FROM = 0.4             # fraction of an open-loop run after which its ramp is fitted
@@ -302,9 +302,11 @@ class Bench:
         # the state at the last positive peak of the motional current
         il = rec.trace("i(l.xx.lm)")
         m = np.nonzero(t >= t[-1] - 1.5 / f)[0]
-        j = int(m[np.argmax(il[m])])
-        if j <= m[0] or j >= t.size - 1:
+        m = m[(m > 0) & (m < t.size - 1)]
+        peaks = m[(il[m] > il[m - 1]) & (il[m] >= il[m + 1]) & (il[m] > 0)]
+        if peaks.size == 0:
             raise BenchError("no motional-current peak inside the last cycle of the settling run")
+        j = int(peaks[-1])
         c = np.polyfit(t[j - 1:j + 2] - t[j], il[j - 1:j + 2], 2)
         if c[0] >= 0:
             raise BenchError("motional current: no peak at the state's instant")

@@ -246,22 +246,22 @@ C {lab_pin.sym} 920 1690 0 0 {name=l149 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 960 1720 0 1 {name=l150 sig_type=std_logic lab=DV0}
 C {lab_pin.sym} 960 1690 0 1 {name=l151 sig_type=std_logic lab=VDD}
 T {MPDV: divider on with EN} 880 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1260 1690 0 0 {name=RD1 w=0.5u l=47.8u model=rhigh body=VSS spiceprefix=X b=8 m=1}
+C {sg13g2_pr/rhigh.sym} 1260 1690 0 0 {name=RD1 w=0.5u l=48.4u model=rhigh body=VSS spiceprefix=X b=8 m=1}
 C {lab_pin.sym} 1260 1660 0 0 {name=l152 sig_type=std_logic lab=DV0}
 C {lab_pin.sym} 1260 1720 0 0 {name=l153 sig_type=std_logic lab=VRS}
-T {RD1: 0.352 of the 4 MOhm divider} 1200 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1580 1690 0 0 {name=RD2 w=0.5u l=26.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RD1: 0.356 of the 4 MOhm divider} 1200 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1580 1690 0 0 {name=RD2 w=0.5u l=25.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1580 1660 0 0 {name=l154 sig_type=std_logic lab=VRS}
 C {lab_pin.sym} 1580 1720 0 0 {name=l155 sig_type=std_logic lab=VR80}
-T {RD2: 0.0216: 0.2 VSET} 1520 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1900 1690 0 0 {name=RD2B w=0.5u l=5.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RD2: 0.0208: 0.2 VSET} 1520 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1900 1690 0 0 {name=RD2B w=0.5u l=5.1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1660 0 0 {name=l156 sig_type=std_logic lab=VR80}
 C {lab_pin.sym} 1900 1720 0 0 {name=l157 sig_type=std_logic lab=VR76}
-T {RD2B: 0.0043: 0.04 VSET, AMP_OK's hysteresis} 1840 1735 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 300 1950 0 0 {name=RD3 w=0.5u l=50.2u model=rhigh body=VSS spiceprefix=X b=1 m=1}
+T {RD2B: 0.0042: 0.04 VSET, AMP_OK's hysteresis} 1840 1735 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 300 1950 0 0 {name=RD3 w=0.5u l=48.3u model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 300 1920 0 0 {name=l158 sig_type=std_logic lab=VR76}
 C {lab_pin.sym} 300 1980 0 0 {name=l159 sig_type=std_logic lab=VR}
-T {RD3: 0.082: VSET = 0.108 VDD, 0.42 Vpp at XI typical} 240 1995 0 0 0.16 0.16 {}
+T {RD3: 0.079: VSET = 0.104 VDD, 0.40 Vpp at XI typical} 240 1995 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 620 1950 0 0 {name=RD4 w=0.5u l=66u model=rhigh body=VSS spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 620 1920 0 0 {name=l160 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 620 1980 0 0 {name=l161 sig_type=std_logic lab=VSS}
@@ -456,12 +456,12 @@ C {sg13g2_pr/cap_cmim.sym} 1900 3250 0 0 {name=CVC model=cap_cmim w=33u l=33u m=
 C {lab_pin.sym} 1900 3220 0 0 {name=l282 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1900 3280 0 0 {name=l283 sig_type=std_logic lab=VSS}
 T {CVC: 1.6 pF: output pole 0.6 Mrad/s with RL, and VC's hold} 1840 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3510 0 0 {name=MVL l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3510 0 0 {name=MVL l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3480 0 1 {name=l284 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 3510 0 0 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 3510 0 0 {name=l285 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 3540 0 1 {name=l286 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 320 3510 0 1 {name=l287 sig_type=std_logic lab=VDD}
-T {MVL: off-state leak: a long sleep drifts VC up to the start bias} 240 3555 0 0 0.16 0.16 {}
+T {MVL: VC at VDD in sleep: every wake starts at the start bias} 240 3555 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 3510 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 3480 0 1 {name=l288 sig_type=std_logic lab=MBD}
 C {lab_pin.sym} 600 3510 0 0 {name=l289 sig_type=std_logic lab=VC}
@@ -480,13 +480,13 @@ C {lab_pin.sym} 1240 3510 0 0 {name=l297 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1280 3540 0 1 {name=l298 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 3510 0 1 {name=l299 sig_type=std_logic lab=VSS}
 T {MSD: start-bias diode, unit of MLIM} 1200 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MPS l=2u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MPS l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 3480 0 1 {name=l300 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 3510 0 0 {name=l301 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1600 3540 0 1 {name=l302 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1600 3510 0 1 {name=l303 sig_type=std_logic lab=VDD}
 T {MPS: 10 MHz limit / 4, PTAT over rppd} 1520 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MPSX l=2u w=16.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MPSX l=2u w=24.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 3480 0 1 {name=l304 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=SX}
@@ -547,58 +547,70 @@ C {lab_pin.sym} 1280 4000 0 1 {name=l340 sig_type=std_logic lab=AMP_OK}
 C {lab_pin.sym} 1240 4030 0 0 {name=l341 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 1280 4060 0 1 {name=l342 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 4030 0 1 {name=l343 sig_type=std_logic lab=VSS}
-T {MNR1: AMP_OK = NOR(CMP, ENB)} 1200 4075 0 0 0.16 0.16 {}
+T {MNR1: AMP_OK = NOR(CMP, ENB, HOLD)} 1200 4075 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 4030 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 4000 0 1 {name=l344 sig_type=std_logic lab=AMP_OK}
 C {lab_pin.sym} 1560 4030 0 0 {name=l345 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1600 4060 0 1 {name=l346 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 4030 0 1 {name=l347 sig_type=std_logic lab=VSS}
-T {MNR2: AMP_OK = NOR(CMP, ENB)} 1520 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 4030 0 0 {name=MPR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 4000 0 1 {name=l348 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 4030 0 0 {name=l349 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1920 4060 0 1 {name=l350 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 1920 4030 0 1 {name=l351 sig_type=std_logic lab=VDD}
-T {MPR1: AMP_OK = NOR(CMP, ENB)} 1840 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4290 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4260 0 1 {name=l352 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 280 4290 0 0 {name=l353 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 320 4320 0 1 {name=l354 sig_type=std_logic lab=AMP_OK}
+T {MNR2: NOR: low asleep} 1520 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4030 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 4000 0 1 {name=l348 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1880 4030 0 0 {name=l349 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1920 4060 0 1 {name=l350 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 4030 0 1 {name=l351 sig_type=std_logic lab=VSS}
+T {MNR3: NOR: low in HOLD, so RESTORE's droop of DET cannot chatter} 1840 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4290 0 0 {name=MPR1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4260 0 1 {name=l352 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 4290 0 0 {name=l353 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 320 4320 0 1 {name=l354 sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 320 4290 0 1 {name=l355 sig_type=std_logic lab=VDD}
-T {MPR2: AMP_OK = NOR(CMP, ENB)} 240 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 4290 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4260 0 1 {name=l356 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 600 4290 0 0 {name=l357 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 640 4320 0 1 {name=l358 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 4290 0 1 {name=l359 sig_type=std_logic lab=VSS}
-T {MIOn: AMP_OK inverter for the hysteresis} 560 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4290 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4260 0 1 {name=l360 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 4290 0 0 {name=l361 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 960 4320 0 1 {name=l362 sig_type=std_logic lab=AOKB}
+T {MPR1: NOR pull-up stack} 240 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 4290 0 0 {name=MPR2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4260 0 1 {name=l356 sig_type=std_logic lab=NR2}
+C {lab_pin.sym} 600 4290 0 0 {name=l357 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 640 4320 0 1 {name=l358 sig_type=std_logic lab=NR3}
+C {lab_pin.sym} 640 4290 0 1 {name=l359 sig_type=std_logic lab=VDD}
+T {MPR2: NOR pull-up stack} 560 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4290 0 0 {name=MPR3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4260 0 1 {name=l360 sig_type=std_logic lab=NR3}
+C {lab_pin.sym} 920 4290 0 0 {name=l361 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 960 4320 0 1 {name=l362 sig_type=std_logic lab=AMP_OK}
 C {lab_pin.sym} 960 4290 0 1 {name=l363 sig_type=std_logic lab=VDD}
-T {MIOp: AMP_OK inverter} 880 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4290 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4260 0 1 {name=l364 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1240 4290 0 0 {name=l365 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 1280 4320 0 1 {name=l366 sig_type=std_logic lab=VR80}
+T {MPR3: NOR pull-up stack} 880 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4290 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4260 0 1 {name=l364 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 1240 4290 0 0 {name=l365 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1280 4320 0 1 {name=l366 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 4290 0 1 {name=l367 sig_type=std_logic lab=VSS}
-T {MH8n: threshold 0.80 VSET while AMP_OK is low} 1200 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 4290 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 4260 0 1 {name=l368 sig_type=std_logic lab=VR80}
+T {MIOn: AMP_OK inverter for the hysteresis} 1200 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 4290 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 4260 0 1 {name=l368 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 4290 0 0 {name=l369 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1600 4320 0 1 {name=l370 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1600 4320 0 1 {name=l370 sig_type=std_logic lab=AOKB}
 C {lab_pin.sym} 1600 4290 0 1 {name=l371 sig_type=std_logic lab=VDD}
-T {MH8p: threshold 0.80 VSET} 1520 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4290 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MIOp: AMP_OK inverter} 1520 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4290 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 4260 0 1 {name=l372 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1880 4290 0 0 {name=l373 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1920 4320 0 1 {name=l374 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 1880 4290 0 0 {name=l373 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 1920 4320 0 1 {name=l374 sig_type=std_logic lab=VR80}
 C {lab_pin.sym} 1920 4290 0 1 {name=l375 sig_type=std_logic lab=VSS}
-T {MH7n: threshold 0.76 VSET while AMP_OK is high} 1840 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4550 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4520 0 1 {name=l376 sig_type=std_logic lab=VR76}
-C {lab_pin.sym} 280 4550 0 0 {name=l377 sig_type=std_logic lab=AOKB}
+T {MH8n: threshold 0.80 VSET while AMP_OK is low} 1840 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4550 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4520 0 1 {name=l376 sig_type=std_logic lab=VR80}
+C {lab_pin.sym} 280 4550 0 0 {name=l377 sig_type=std_logic lab=AMP_OK}
 C {lab_pin.sym} 320 4580 0 1 {name=l378 sig_type=std_logic lab=VRH}
 C {lab_pin.sym} 320 4550 0 1 {name=l379 sig_type=std_logic lab=VDD}
-T {MH7p: threshold 0.76 VSET} 240 4595 0 0 0.16 0.16 {}
+T {MH8p: threshold 0.80 VSET} 240 4595 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4550 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4520 0 1 {name=l380 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 600 4550 0 0 {name=l381 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 640 4580 0 1 {name=l382 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 640 4550 0 1 {name=l383 sig_type=std_logic lab=VSS}
+T {MH7n: threshold 0.76 VSET while AMP_OK is high} 560 4595 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4550 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4520 0 1 {name=l384 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 920 4550 0 0 {name=l385 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 960 4580 0 1 {name=l386 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 960 4550 0 1 {name=l387 sig_type=std_logic lab=VDD}
+T {MH7p: threshold 0.76 VSET} 880 4595 0 0 0.16 0.16 {}

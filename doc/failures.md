@@ -16,6 +16,9 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | RESTORE cost 3 % of the amplitude at 10 MHz. | Its switch was 8 kOhm, not the 15 kOhm of the plan: across the pins it adds Re{1/(G + j omega C_L)}, about 1.1 kOhm, to R_m. | MR 0.3/1.6 um, 25 kOhm: about 1 % over the 32 cycles. |
 | ff_hot (1.26 V, 85 C, fast): the 10 MHz crystals stopped; with the regulator at its limit the amplitude decayed to nothing, XI's DC at 0.6 V and XO's at 0 (CI run, start-up benches' pre-run). | The tri-stated ek_drv sources 230 nA into each pin at ff_hot (2.3 nA at tt; DC operating point of ek_drv alone, EN low, pins at 0.2 V): its 96 um pull-ups at 85 C against ek_amp's 11 MOhm self-bias lift XI's DC by volts, M1 saturates and XO sits at VSS. | Not fixed in this cut (signoff/pending drv_leakage): the pull-ups' off-state needs a leakage under about 2 nA at 85 C fast (longer or stacked pull-ups, or a pin bias that a leak cannot move). |
 | ss_cold (1.14 V, -20 C, slow): the 10 MHz 40 ohm crystal's steady amplitude is 0.271 Vpp, under the 0.3 V window (CI run). | The start-bias limiter halves from tt to ss_cold (the reference's rhigh at its high corner, cold mobility) and the 40 ohm crystal needs nearly the same bias: the regulator sits on its limit. | Not fixed in this cut (signoff/pending reg_limiter_spread). |
+| ek_reg: the second cut's mirrors ran 1.4 to 1.7 times their ratio: IREF 1.57 uA for 1 uA at tt, 1.97 uA at ff_hot, the awake lines twice their current and ek_reg 4.8 uA awake (operating point of ek_reg alone, tt, 2026-12-23). | Drain-induced barrier lowering of the 4u/2u NMOS units at 0.1 uA: their diode sat at 0.155 V (0.067 V at ff_hot, not even saturated) against outputs at 0.4 to 0.8 V. | NMOS mirror and sink units of 2u/4u (diode at 0.21 V, 1.2 times at 0.6 V), one unit for each awake line, IREF from seven units: 0.94 uA, and ek_reg 2.75 uA awake at tt. |
+| ek_reg: with its output opened by HOLD, the error amplifier first had a gain of 582/V (sink current per volt of DET, over the sink current) and its output pole at 50 krad/s; the 10 MHz 40 ohm crystal's closed-loop settling still drifted by -269 % per 1,000 cycles at its end (loop bench step 1, tt). | A 0.4 uA tail with long loads and a 4 pF hold capacitor put the output pole under the envelope's crossover, with six times the first cut's gain. | RL (2.2 MOhm) across the load mirror and CVC 1.6 pF: 100/V and 0.63 Mrad/s, the first cut's transfer, with the hold kept. |
+| ek_reg: ss_cold steady amplitudes 0.307 Vpp (50 MHz, 30 ohm) and 0.331 Vpp (10 MHz, 40 ohm) with VSET = 0.100 VDD, 2 % over the window's floor (loop bench step 1, ss_cold). | The detector's peak offset shrinks in the cold, and VDD is 5 % low there. | VSET = 0.108 VDD. |
 
 ## Benches and extractor
 

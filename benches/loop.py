@@ -142,8 +142,8 @@ ESR = {"10m": (40, 10), "50m": (30, 10)}
 SETTLE = {
     ("10m", 40): dict(kq=16.0, n=1200, n_free=100),
     ("10m", 10): dict(kq=3.0, n=1200, n_free=100),
-    ("50m", 30): dict(kq=4.0, n=1500, n_free=700),
-    ("50m", 10): dict(kq=4.0, n=1500, n_free=700),
+    ("50m", 30): dict(kq=4.0, n=2750, n_free=1500),
+    ("50m", 10): dict(kq=4.0, n=2750, n_free=1500),
 }
 T_HOLD = 0.2e-6             # s, start bias for the operating point only (HOLD high)
 SERVO_G = 5e-6              # S, servo gain: XI's DC follows in about C_XI/G = 2 us

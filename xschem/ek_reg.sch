@@ -436,10 +436,10 @@ C {lab_pin.sym} 600 3250 0 0 {name=l269 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 640 3280 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3250 0 1 {name=l271 sig_type=std_logic lab=VSS}
 T {MOL2: load mirror output} 560 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 940 3250 0 0 {name=RL w=0.5u l=74u model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rhigh.sym} 940 3250 0 0 {name=RL w=0.5u l=74u model=rhigh body=VSS spiceprefix=X b=29 m=1}
 C {lab_pin.sym} 940 3220 0 0 {name=l272 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 940 3280 0 0 {name=l273 sig_type=std_logic lab=OD}
-T {RL: sets the gain near 4 and the output pole with CVC} 880 3295 0 0 0.16 0.16 {}
+T {RL: 6.6 MOhm: sets the gain near 12 and the output pole with CVC} 880 3295 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3250 0 0 {name=MSWn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3220 0 1 {name=l274 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1240 3250 0 0 {name=l275 sig_type=std_logic lab=RUN}
@@ -452,10 +452,10 @@ C {lab_pin.sym} 1560 3250 0 0 {name=l279 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 1600 3280 0 1 {name=l280 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1600 3250 0 1 {name=l281 sig_type=std_logic lab=VDD}
 T {MSWp: HOLD opens the output, VC is kept} 1520 3295 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 3250 0 0 {name=CVC model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 3250 0 0 {name=CVC model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 3220 0 0 {name=l282 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1900 3280 0 0 {name=l283 sig_type=std_logic lab=VSS}
-T {CVC: 1.6 pF: output pole 0.6 Mrad/s with RL, and VC's hold} 1840 3295 0 0 0.16 0.16 {}
+T {CVC: 0.55 pF: output pole 0.5 Mrad/s with RL, and VC's hold} 1840 3295 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3510 0 0 {name=MVL l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3480 0 1 {name=l284 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 3510 0 0 {name=l285 sig_type=std_logic lab=EN}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 640 3480 0 1 {name=l288 sig_type=std_logic lab=MBD}
 C {lab_pin.sym} 600 3510 0 0 {name=l289 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 640 3540 0 1 {name=l290 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3510 0 1 {name=l291 sig_type=std_logic lab=VSS}
-T {MB: sink: ln IB near linear in VC, 0.1 to 3 uA} 560 3555 0 0 0.16 0.16 {}
+T {MB: sink: VC stays inside the error amplifier's output range at every corner} 560 3555 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3510 0 0 {name=MLIM l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 3480 0 1 {name=l292 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 920 3510 0 0 {name=l293 sig_type=std_logic lab=VS}
@@ -480,137 +480,143 @@ C {lab_pin.sym} 1240 3510 0 0 {name=l297 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1280 3540 0 1 {name=l298 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 3510 0 1 {name=l299 sig_type=std_logic lab=VSS}
 T {MSD: start-bias diode, unit of MLIM} 1200 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MPS l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3510 0 0 {name=MPS l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 3480 0 1 {name=l300 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1560 3510 0 0 {name=l301 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1600 3540 0 1 {name=l302 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1560 3510 0 0 {name=l301 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1600 3540 0 1 {name=l302 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1600 3510 0 1 {name=l303 sig_type=std_logic lab=VDD}
-T {MPS: 10 MHz limit / 4, PTAT over rppd} 1520 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MPSX l=2u w=24.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 3480 0 1 {name=l304 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=SX}
+T {MPS: 10 MHz limit / 4 from the core itself: PTAT over rppd} 1520 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3510 0 0 {name=MPSS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3480 0 1 {name=l304 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1920 3510 0 1 {name=l307 sig_type=std_logic lab=VDD}
-T {MPSX: 50 MHz part of the limit / 4} 1840 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3770 0 0 {name=MSX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3740 0 1 {name=l308 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 280 3770 0 0 {name=l309 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 320 3800 0 1 {name=l310 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 320 3770 0 1 {name=l311 sig_type=std_logic lab=VSS}
-T {MSX: adds the 50 MHz part with RANGE} 240 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 620 3770 0 0 {name=RCF w=0.5u l=67.6u model=rhigh body=VSS spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 620 3740 0 0 {name=l312 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 620 3800 0 0 {name=l313 sig_type=std_logic lab=DETF}
-T {RCF: 2 MOhm with CCF: the detector's ripple off the comparator} 560 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 940 3770 0 0 {name=CCF model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 3740 0 0 {name=l314 sig_type=std_logic lab=DETF}
-C {lab_pin.sym} 940 3800 0 0 {name=l315 sig_type=std_logic lab=VSS}
-T {CCF: 0.2 pF: 0.4 us with RCF} 880 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3770 0 0 {name=MCT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3740 0 1 {name=l316 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 3770 0 0 {name=l317 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1280 3800 0 1 {name=l318 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1280 3770 0 1 {name=l319 sig_type=std_logic lab=VDD}
-T {MCT: comparator tail 0.2 uA} 1200 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3770 0 0 {name=MCA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 3740 0 1 {name=l320 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1560 3770 0 0 {name=l321 sig_type=std_logic lab=REP80}
-C {lab_pin.sym} 1600 3800 0 1 {name=l322 sig_type=std_logic lab=CD1}
+T {MPSS: start-bias reference only with EN} 1840 3555 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3770 0 0 {name=MPSX l=4u w=13.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3740 0 1 {name=l308 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 3770 0 0 {name=l309 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 320 3800 0 1 {name=l310 sig_type=std_logic lab=SX}
+C {lab_pin.sym} 320 3770 0 1 {name=l311 sig_type=std_logic lab=VDD}
+T {MPSX: 50 MHz part of the limit / 4} 240 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3770 0 0 {name=MSX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3740 0 1 {name=l312 sig_type=std_logic lab=SX}
+C {lab_pin.sym} 600 3770 0 0 {name=l313 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 640 3800 0 1 {name=l314 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 640 3770 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {MSX: adds the 50 MHz part with RANGE} 560 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 940 3770 0 0 {name=RCF w=0.5u l=67.6u model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 940 3740 0 0 {name=l316 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 940 3800 0 0 {name=l317 sig_type=std_logic lab=DETF}
+T {RCF: 2 MOhm with CCF: the detector's ripple off the comparator} 880 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 3770 0 0 {name=CCF model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3740 0 0 {name=l318 sig_type=std_logic lab=DETF}
+C {lab_pin.sym} 1260 3800 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {CCF: 0.2 pF: 0.4 us with RCF} 1200 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 3770 0 0 {name=MCT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 3740 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 3770 0 0 {name=l321 sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 1600 3800 0 1 {name=l322 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 1600 3770 0 1 {name=l323 sig_type=std_logic lab=VDD}
-T {MCA: comparator pair, threshold side} 1520 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3770 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MCT: comparator tail 0.2 uA} 1520 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3770 0 0 {name=MCA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 3740 0 1 {name=l324 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1880 3770 0 0 {name=l325 sig_type=std_logic lab=DETF}
-C {lab_pin.sym} 1920 3800 0 1 {name=l326 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1880 3770 0 0 {name=l325 sig_type=std_logic lab=REP80}
+C {lab_pin.sym} 1920 3800 0 1 {name=l326 sig_type=std_logic lab=CD1}
 C {lab_pin.sym} 1920 3770 0 1 {name=l327 sig_type=std_logic lab=VDD}
-T {MCB: comparator pair, detector side} 1840 3815 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4030 0 0 {name=MCL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4000 0 1 {name=l328 sig_type=std_logic lab=CD1}
-C {lab_pin.sym} 280 4030 0 0 {name=l329 sig_type=std_logic lab=CD1}
-C {lab_pin.sym} 320 4060 0 1 {name=l330 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 4030 0 1 {name=l331 sig_type=std_logic lab=VSS}
-T {MCL1: comparator load} 240 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 4030 0 0 {name=MCL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4000 0 1 {name=l332 sig_type=std_logic lab=CMP}
+T {MCA: comparator pair, threshold side} 1840 3815 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4030 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4000 0 1 {name=l328 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 280 4030 0 0 {name=l329 sig_type=std_logic lab=DETF}
+C {lab_pin.sym} 320 4060 0 1 {name=l330 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 320 4030 0 1 {name=l331 sig_type=std_logic lab=VDD}
+T {MCB: comparator pair, detector side} 240 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4030 0 0 {name=MCL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4000 0 1 {name=l332 sig_type=std_logic lab=CD1}
 C {lab_pin.sym} 600 4030 0 0 {name=l333 sig_type=std_logic lab=CD1}
 C {lab_pin.sym} 640 4060 0 1 {name=l334 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 4030 0 1 {name=l335 sig_type=std_logic lab=VSS}
-T {MCL2: comparator load output} 560 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4030 0 0 {name=MCPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCL1: comparator load} 560 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4030 0 0 {name=MCL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 4000 0 1 {name=l336 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 920 4030 0 0 {name=l337 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 920 4030 0 0 {name=l337 sig_type=std_logic lab=CD1}
 C {lab_pin.sym} 960 4060 0 1 {name=l338 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 4030 0 1 {name=l339 sig_type=std_logic lab=VSS}
-T {MCPD: CMP low in sleep, nothing fights it there} 880 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4030 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4000 0 1 {name=l340 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1240 4030 0 0 {name=l341 sig_type=std_logic lab=CMP}
+T {MCL2: comparator load output} 880 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4030 0 0 {name=MCPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4000 0 1 {name=l340 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1240 4030 0 0 {name=l341 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1280 4060 0 1 {name=l342 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 4030 0 1 {name=l343 sig_type=std_logic lab=VSS}
-T {MNR1: AMP_OK = NOR(CMP, ENB, HOLD)} 1200 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 4030 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCPD: CMP low in sleep, nothing fights it there} 1200 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 4030 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 4000 0 1 {name=l344 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1560 4030 0 0 {name=l345 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1560 4030 0 0 {name=l345 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 1600 4060 0 1 {name=l346 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 4030 0 1 {name=l347 sig_type=std_logic lab=VSS}
-T {MNR2: NOR: low asleep} 1520 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4030 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNR1: AMP_OK = NOR(CMP, ENB, HOLD)} 1520 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4030 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 4000 0 1 {name=l348 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1880 4030 0 0 {name=l349 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1880 4030 0 0 {name=l349 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1920 4060 0 1 {name=l350 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 4030 0 1 {name=l351 sig_type=std_logic lab=VSS}
-T {MNR3: NOR: low in HOLD, so RESTORE's droop of DET cannot chatter} 1840 4075 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4290 0 0 {name=MPR1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4260 0 1 {name=l352 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 4290 0 0 {name=l353 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 320 4320 0 1 {name=l354 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 320 4290 0 1 {name=l355 sig_type=std_logic lab=VDD}
-T {MPR1: NOR pull-up stack} 240 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 4290 0 0 {name=MPR2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 4260 0 1 {name=l356 sig_type=std_logic lab=NR2}
-C {lab_pin.sym} 600 4290 0 0 {name=l357 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 640 4320 0 1 {name=l358 sig_type=std_logic lab=NR3}
+T {MNR2: NOR: low asleep} 1840 4075 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4290 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4260 0 1 {name=l352 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 280 4290 0 0 {name=l353 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 320 4320 0 1 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 4290 0 1 {name=l355 sig_type=std_logic lab=VSS}
+T {MNR3: NOR: low in HOLD, so RESTORE's droop of DET cannot chatter} 240 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 4290 0 0 {name=MPR1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4260 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 4290 0 0 {name=l357 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 640 4320 0 1 {name=l358 sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 640 4290 0 1 {name=l359 sig_type=std_logic lab=VDD}
-T {MPR2: NOR pull-up stack} 560 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4290 0 0 {name=MPR3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4260 0 1 {name=l360 sig_type=std_logic lab=NR3}
-C {lab_pin.sym} 920 4290 0 0 {name=l361 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 960 4320 0 1 {name=l362 sig_type=std_logic lab=AMP_OK}
+T {MPR1: NOR pull-up stack} 560 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4290 0 0 {name=MPR2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4260 0 1 {name=l360 sig_type=std_logic lab=NR2}
+C {lab_pin.sym} 920 4290 0 0 {name=l361 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 960 4320 0 1 {name=l362 sig_type=std_logic lab=NR3}
 C {lab_pin.sym} 960 4290 0 1 {name=l363 sig_type=std_logic lab=VDD}
-T {MPR3: NOR pull-up stack} 880 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4290 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4260 0 1 {name=l364 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 1240 4290 0 0 {name=l365 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1280 4320 0 1 {name=l366 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 4290 0 1 {name=l367 sig_type=std_logic lab=VSS}
-T {MIOn: AMP_OK inverter for the hysteresis} 1200 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 4290 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 4260 0 1 {name=l368 sig_type=std_logic lab=VDD}
+T {MPR2: NOR pull-up stack} 880 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4290 0 0 {name=MPR3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4260 0 1 {name=l364 sig_type=std_logic lab=NR3}
+C {lab_pin.sym} 1240 4290 0 0 {name=l365 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1280 4320 0 1 {name=l366 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1280 4290 0 1 {name=l367 sig_type=std_logic lab=VDD}
+T {MPR3: NOR pull-up stack} 1200 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 4290 0 0 {name=MIOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 4260 0 1 {name=l368 sig_type=std_logic lab=AOKB}
 C {lab_pin.sym} 1560 4290 0 0 {name=l369 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 1600 4320 0 1 {name=l370 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 1600 4290 0 1 {name=l371 sig_type=std_logic lab=VDD}
-T {MIOp: AMP_OK inverter} 1520 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4290 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 4260 0 1 {name=l372 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 1880 4290 0 0 {name=l373 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 1920 4320 0 1 {name=l374 sig_type=std_logic lab=VR80}
-C {lab_pin.sym} 1920 4290 0 1 {name=l375 sig_type=std_logic lab=VSS}
-T {MH8n: threshold 0.80 VSET while AMP_OK is low} 1840 4335 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4550 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4520 0 1 {name=l376 sig_type=std_logic lab=VR80}
-C {lab_pin.sym} 280 4550 0 0 {name=l377 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 320 4580 0 1 {name=l378 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 320 4550 0 1 {name=l379 sig_type=std_logic lab=VDD}
-T {MH8p: threshold 0.80 VSET} 240 4595 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 4550 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4520 0 1 {name=l380 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1600 4320 0 1 {name=l370 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 4290 0 1 {name=l371 sig_type=std_logic lab=VSS}
+T {MIOn: AMP_OK inverter for the hysteresis} 1520 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 4290 0 0 {name=MIOp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 4260 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 4290 0 0 {name=l373 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 1920 4320 0 1 {name=l374 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 1920 4290 0 1 {name=l375 sig_type=std_logic lab=VDD}
+T {MIOp: AMP_OK inverter} 1840 4335 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4550 0 0 {name=MH8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4520 0 1 {name=l376 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 280 4550 0 0 {name=l377 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 320 4580 0 1 {name=l378 sig_type=std_logic lab=VR80}
+C {lab_pin.sym} 320 4550 0 1 {name=l379 sig_type=std_logic lab=VSS}
+T {MH8n: threshold 0.80 VSET while AMP_OK is low} 240 4595 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 4550 0 0 {name=MH8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4520 0 1 {name=l380 sig_type=std_logic lab=VR80}
 C {lab_pin.sym} 600 4550 0 0 {name=l381 sig_type=std_logic lab=AMP_OK}
-C {lab_pin.sym} 640 4580 0 1 {name=l382 sig_type=std_logic lab=VR76}
-C {lab_pin.sym} 640 4550 0 1 {name=l383 sig_type=std_logic lab=VSS}
-T {MH7n: threshold 0.76 VSET while AMP_OK is high} 560 4595 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4550 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4520 0 1 {name=l384 sig_type=std_logic lab=VR76}
-C {lab_pin.sym} 920 4550 0 0 {name=l385 sig_type=std_logic lab=AOKB}
-C {lab_pin.sym} 960 4580 0 1 {name=l386 sig_type=std_logic lab=VRH}
-C {lab_pin.sym} 960 4550 0 1 {name=l387 sig_type=std_logic lab=VDD}
-T {MH7p: threshold 0.76 VSET} 880 4595 0 0 0.16 0.16 {}
+C {lab_pin.sym} 640 4580 0 1 {name=l382 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 640 4550 0 1 {name=l383 sig_type=std_logic lab=VDD}
+T {MH8p: threshold 0.80 VSET} 560 4595 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4550 0 0 {name=MH7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4520 0 1 {name=l384 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 920 4550 0 0 {name=l385 sig_type=std_logic lab=AMP_OK}
+C {lab_pin.sym} 960 4580 0 1 {name=l386 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 960 4550 0 1 {name=l387 sig_type=std_logic lab=VSS}
+T {MH7n: threshold 0.76 VSET while AMP_OK is high} 880 4595 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4550 0 0 {name=MH7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4520 0 1 {name=l388 sig_type=std_logic lab=VR76}
+C {lab_pin.sym} 1240 4550 0 0 {name=l389 sig_type=std_logic lab=AOKB}
+C {lab_pin.sym} 1280 4580 0 1 {name=l390 sig_type=std_logic lab=VRH}
+C {lab_pin.sym} 1280 4550 0 1 {name=l391 sig_type=std_logic lab=VDD}
+T {MH7p: threshold 0.76 VSET} 1200 4595 0 0 0.16 0.16 {}

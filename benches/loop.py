@@ -1,5 +1,10 @@
 """Regulator loop bench of ermkick (signoff command bench loop_<range>): the phase margin of the
-amplitude loop (ek_amp + ek_reg, ek_sq loading XI), linearised at the steady state.
+amplitude loop, linearised at the steady state.
+
+Every block that loads XI, XO and IREF in RUN is in the runs with the crystal: ek_amp, ek_reg,
+ek_sq (CLK on 50 fF), ek_drv tri-stated (EN low) and ek_ring disabled (EN low, its IREF input on
+ek_reg's IREF), all on the bench supply (benches/supply.sp: 1 ohm, 1 nH, 100 pF). ek_reg's own
+supply current is read through a probe on its VDD pin.
 
 Specification, "Definitions", "Phase margin": of the amplitude loop (envelope, peak detector,
 differential pair, amplifier bias, envelope), linearised at the steady state of the range's
@@ -87,7 +92,19 @@ Method, for each crystal (lowest and highest ESR of the range):
    not seen in it, so the model's overshoot over the whole response (step_overshoot_model_pct)
    stands beside it.
 
+7. Start bias: ek_reg alone with DET forced to VSS, so that VC sits at its rail and the
+   limiter sets the sink: start_over_need = I_limit / I0 of the highest-ESR crystal (the one
+   that needs the most bias). Static error: amp_spread_pct = 100*(larger A0 / smaller A0 - 1)
+   over the two crystals. Power: reg_power_uw = VDD * ek_reg's supply current over step 1's
+   window.
+8. With --long-step (make loop-check), the cross-check lasts at least 3/w_c of the lowest
+   crossover, and step_overshoot_pm_deg gives the margin that a loop of one integrator and one
+   further pole needs for the overshoot seen:
+       zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2),
+       pm = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+
 Validity (the bench prints every figure, then exits non-zero when one is not met): the
+step model's error against the simulated closed-loop step within MAX_STEP_ERROR; the
 amplitude's distance from its equilibrium at I0, op_amp_error_pct = b/(p_e*A0) (b the amplitude's
 slope at fixed bias, the mean of the eps pair; zero at the steady state) within MAX_OP_ERROR; the
 bias's drift at the end of step 1 over the length of an open-loop record within MAX_BIAS_DRIFT;
@@ -140,8 +157,8 @@ ESR = {"10m": (40, 10), "50m": (30, 10)}
 # the 10 ohm crystal's twin rings there at ss_cold, and with KQ = 1 it does not settle in 1,400
 # cycles even at tt (doc/notes/loop.md).
 SETTLE = {
-    ("10m", 40): dict(kq=16.0, n=1200, n_free=100),
-    ("10m", 10): dict(kq=3.0, n=1200, n_free=100),
+    ("10m", 40): dict(kq=16.0, n=1600, n_free=100),
+    ("10m", 10): dict(kq=3.0, n=1600, n_free=100),
     ("50m", 30): dict(kq=4.0, n=2750, n_free=1500),
     ("50m", 10): dict(kq=4.0, n=2750, n_free=1500),
 }

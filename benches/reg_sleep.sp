@@ -10,7 +10,7 @@
 * core_sleep_uw holds every analog block and is printed for the macro's budget (0.5 uW at tt).
 
 .include supply.sp
-.include ermkick.spice
+.include ../netlist/ermkick.spice
 .include xtal.sp
 
 * ek_reg and its neighbours
@@ -47,8 +47,9 @@ set num_threads=1
 run
 meas tran ireg avg i(vpreg) from=20u to=40u
 meas tran icore avg i(vsupc) from=20u to=40u
-let reg_sleep_uw = ireg * {vdd} * 1e6
-let core_sleep_uw = -icore * {vdd} * 1e6
+meas tran vsup avg v(vsrcr) from=20u to=40u
+let reg_sleep_uw = ireg * vsup * 1e6
+let core_sleep_uw = -icore * vsup * 1e6
 print reg_sleep_uw core_sleep_uw
 .endc
 

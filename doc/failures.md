@@ -329,3 +329,23 @@ From the loop bench's notes (doc/notes/loop.md, which keeps the runs behind each
     open-loop records on the twin crystal too (K_i and p_e scale with KQ exactly, the direct
     path does not), which needs the fitted tail split into its envelope and direct parts and
     its own check against the bench crystal.
+
+16. **The settling run found "no motional-current peak" in its last cycle while the crystal ran
+    at 0.41 Vpp** (loop_10m, tt). Cause: the largest of the last 1.5 cycles' samples at T/50
+    fell on the window's edge. Fix: the last interior local maximum.
+
+17. **157,000 time points for a 1,200-cycle settling run at T/50 once ek_ring and ek_drv were in
+    it** (scratch, tt). Cause: no chgtol. Fix: chgtol = 1 pC, 61,000 points.
+
+18. **40 ohm at 10 MHz, tt: bias drift 8 % over a record and the step model 14.6 % off.** Cause:
+    a loop gain of 2 (crossover 3 krad/s), so the Q/8 twin had not settled. Fix: Q/16, 1,600
+    cycles, and the regulator's gain raised (L(0) 28).
+
+19. **The step model misses the 40 ohm crystal's simulated closed-loop step by 19.5 % (limit 5 %)
+    at 10 MHz, tt.** Not fixed: the bench fails on it, so phase_margin_10m has no figure
+    (doc/notes/loop.md, item 19).
+
+20. **Cost: 1,600 CPU-seconds (10 MHz) and about 1,850 (50 MHz) a corner against 5 CPU-minutes.**
+    Cause: ek_ring in every crystal run (290 points a second against 1,060 without it) and
+    records at T/100 on the full-Q crystal. Not fixed: the records on the Q-scaled twin need the
+    fitted tail split into its envelope and direct parts (item 15).

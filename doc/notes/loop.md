@@ -174,3 +174,33 @@ its fix. Runs at tt (1.2 V, 27 C) unless said, outside signoff unless said (scra
     open-loop records on the twin crystal too (K_i and p_e scale with KQ exactly, the direct
     path does not), which needs the fitted tail split into its envelope and direct parts and
     its own check against the bench crystal.
+
+16. **The settling run stopped with "no motional-current peak inside the last cycle" although the
+    10 ohm crystal oscillated at 0.41 Vpp** (`signoff sim signoff/ermkick.toml loop_10m --corner
+    tt -j 1`, 2026-12-23). Cause: the largest sample over the last 1.5 cycles at T/50 fell on
+    the window's first sample. Fix: the state is taken at the last interior local maximum of
+    the motional current.
+
+17. **With ek_ring and ek_drv in the runs, the settling run took 157,000 time points for 1,200
+    cycles at T/50, 2.6 times its step** (scratch run of step 1, tt, 10 MHz 40 ohm). Cause: no
+    chgtol, so the truncation error of the charges at the disabled blocks' nodes cut the step.
+    Fix: chgtol = 1 pC, as in the start-up benches: 61,000 points.
+
+18. **10 MHz 40 ohm at tt: the bias still drifted by 8 % over an open-loop record, and the step
+    model missed the simulated step by 14.6 %** (same run). Cause: this crystal's loop crossed
+    over at 3 krad/s (its amplitude hardly moved with the bias, L(0) = 2, with the regulator's
+    gain of that run), so the Q/8 twin settled for about one loop time constant. Fix: Q/16
+    for the 40 ohm twin, the error amplifier's gain raised (L(0) = 28 now), and 1,600 cycles.
+
+19. **The step model still misses the 40 ohm crystal's simulated closed-loop step by 19.5 %
+    (limit 5 %), with 16 % overshoot in the simulation and none in the model** (`signoff sim
+    ... loop_10m --corner tt -j 1`, 2026-12-23, record 0.44/w_c). Not fixed: see the table of
+    runs in the ek_reg notes. The margins themselves (73.1 and 81.9 degrees) come from the
+    open-loop records, whose checks pass except the 10 ohm crystal's bias drift (6.1 % over a
+    record, limit 5 %).
+
+20. **Cost.** With ek_ring (disabled) in every crystal run the transient runs at about 290 points
+    a second against 1,060 for ek_reg alone, and a 10 MHz run costs 1,600 CPU-seconds, a 50 MHz
+    run about 1,850: the 5 CPU-minute budget is not met. The ring is open from IREF in RUN
+    (EN_RING low opens ek_reg's IREF sink), so it loads nothing the loop sees, but it stays in
+    the runs as the block that loads IREF.

@@ -492,7 +492,7 @@ C {lab_pin.sym} 1880 3510 0 0 {name=l305 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1920 3540 0 1 {name=l306 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1920 3510 0 1 {name=l307 sig_type=std_logic lab=VDD}
 T {MPSS: start-bias reference only with EN} 1840 3555 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3770 0 0 {name=MPSX l=4u w=13.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3770 0 0 {name=MPSX l=4u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3740 0 1 {name=l308 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 3770 0 0 {name=l309 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 320 3800 0 1 {name=l310 sig_type=std_logic lab=SX}

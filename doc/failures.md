@@ -19,6 +19,8 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | ek_reg: the second cut's mirrors ran 1.4 to 1.7 times their ratio: IREF 1.57 uA for 1 uA at tt, 1.97 uA at ff_hot, the awake lines twice their current and ek_reg 4.8 uA awake (operating point of ek_reg alone, tt, 2026-12-23). | Drain-induced barrier lowering of the 4u/2u NMOS units at 0.1 uA: their diode sat at 0.155 V (0.067 V at ff_hot, not even saturated) against outputs at 0.4 to 0.8 V. | NMOS mirror and sink units of 2u/4u (diode at 0.21 V, 1.2 times at 0.6 V), one unit for each awake line, IREF from seven units: 0.94 uA, and ek_reg 2.75 uA awake at tt. |
 | ek_reg: with its output opened by HOLD, the error amplifier first had a gain of 582/V (sink current per volt of DET, over the sink current) and its output pole at 50 krad/s; the 10 MHz 40 ohm crystal's closed-loop settling still drifted by -269 % per 1,000 cycles at its end (loop bench step 1, tt). | A 0.4 uA tail with long loads and a 4 pF hold capacitor put the output pole under the envelope's crossover, with six times the first cut's gain. | RL (2.2 MOhm) across the load mirror and CVC 1.6 pF: 100/V and 0.63 Mrad/s, the first cut's transfer, with the hold kept. |
 | ek_reg: ss_cold steady amplitudes 0.307 Vpp (50 MHz, 30 ohm) and 0.331 Vpp (10 MHz, 40 ohm) with VSET = 0.100 VDD, 2 % over the window's floor (loop bench step 1, ss_cold). | The detector's peak offset shrinks in the cold, and VDD is 5 % low there. | VSET = 0.108 VDD. |
+| ek_reg: the 40 ohm (10 MHz) and 30 ohm (50 MHz) crystals had a loop gain of 2 to 3 where the 10 ohm ones had 13 to 19, and the 50 MHz amplitudes lay 9.3 % apart (loop benches, tt). | The sink's relative slope fell at the larger currents: MB left weak inversion, and MLIM in series leaves MB only nVt ln(I_limit/I) of drain voltage near the limit. The 40 ohm crystal at 10 MHz also runs with XO's trough near VSS (XI's DC is M1's V_GS, about 0.2 V), where its amplitude hardly follows the bias. | RL 6.6 MOhm (gain near 12) with CVC 0.55 pF, and the limiter's reference taken from the core's own mirror: loop gain 10 to 50, spreads 2.4 to 3.8 % at tt. |
+| ek_reg: 50 MHz, ss_cold: start bias 1.44 times the 30 ohm crystal's need (loop_50m, ss_cold). | The limiter falls to 0.70 of its tt value at ss_cold while this crystal's need falls only to 0.95. | MPSX 13.5u to 15u: 2.06 times at tt, 1.52 at ss_cold (operating point of ek_reg alone); not rerun in the loop bench. |
 
 ## Benches and extractor
 

@@ -97,3 +97,47 @@ pairs and 2u/4u for the sinks. They are placed as follows:
 - MOA1, MOB1, MOB2, MOA2 (ABBA); MOL1 and MOL2 side by side;
 - MN1 in the middle of a 3x3 array of MN2_1 to MN2_8;
 - RD1 to RD4 and RBD as counts of one rhigh segment, interdigitated.
+
+## 5. Figures
+
+Every figure below is from the schematic netlists with estimated wire loads, made on 2026-12-23
+by `signoff sim signoff/ermkick.toml BENCH --corner C -j 1` (`--samples 10` for reg_match);
+their folders are `build/signoff/ermkick.sim.BENCH/spec/`.
+
+The reference and the sleep power are given at the four corners in the next table.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|
+| iref_ratio (limit 0.9 to 1.1) | 1.000 | 1.000 | 1.000 | 1.000 | bias_start |
+| core voltage on RREF after the ramp (mV) | 107.7 | 85.0 | 124.4 | 135.3 | bias_start |
+| core voltage on RREF from the zero state (mV) | 107.7 | 85.0 | 124.4 | 135.3 | bias_zero |
+| ek_reg asleep (uW) | 0.271 | 0.187 | 0.257 | 0.487 | reg_sleep |
+| analog core asleep (uW) | 0.290 | 0.188 | 0.281 | 1.549 | reg_sleep |
+| IREF (uA, EN_RING high, ek_reg alone, operating point) | 0.94 | 0.65 | 0.94 | 1.35 | scratch |
+
+The regulated amplitude over ten mismatch draws at tt (reg_match) spans 401.5 to 421.6 mVpp
+with sigma/mean 1.41 %, so 3 sigma is 4.2 % against the 5 % budget.
+
+The loop benches give the following at the corners run so far.
+Each bench exited non-zero on one of its own checks (the last rows), so the locked rows took no
+figure from these runs; the figures are those the bench printed before it failed.
+
+| figure | 10 MHz tt | 10 MHz ss_cold | 50 MHz tt | 50 MHz ss_cold |
+|---|---|---|---|---|
+| margin, highest-ESR crystal (deg) | 81.9 | 99.2 | 112.6 | 128.5 |
+| margin, 10 ohm crystal (deg) | 73.1 | 103.2 | 122.1 | 54.0 |
+| crossover of the smaller margin (krad/s) | 48.0 | 5.2 | 53.5 | 3,884 |
+| steady amplitude, highest ESR / 10 ohm (Vpp) | 0.392 / 0.402 | 0.352 / 0.362 | 0.388 / 0.403 | 0.342 / 0.366 |
+| amplitude spread (%, own limit 5) | 2.4 | 2.6 | 3.8 | 7.0 |
+| steady bias (sink) of the highest-ESR crystal (uA) | 0.699 | 0.547 | 1.834 | 1.750 |
+| start bias over that need (own limit 1.5 to 2.5) | 2.03 | 1.75 | 1.96 | 1.44 |
+| ek_reg's supply power (uW; budget 4 and 8 at tt) | 3.09 | 2.01 | 3.79 | 2.49 |
+| step model's error (%, limit 5) | 19.5 | 6.4 | 5.4 | 6.3 |
+| other check that failed | 10 ohm bias drift 6.1 % | 10 ohm not settled (12.6 %) | none | 10 ohm not settled (6.6 %) |
+| CPU time (s) | 1,599 | 2,204 | 2,541 | 2,669 |
+
+The 50 MHz start bias was 1.44 times the 30 ohm crystal's need at ss_cold; MPSX was widened
+from 13.5u to 15u after that run, which gives 3.78 uA at tt (2.06 times the need) and 2.66 uA at
+ss_cold (1.52 times), by the operating point of ek_reg alone; the loop bench was not run again.
+The start bias at the four corners, from that operating point (10 MHz / 50 MHz, uA): tt 1.42 /
+3.78, ss_cold 0.96 / 2.66, ss_hot 1.39 / 3.62, ff_hot 2.02 / 5.14.

@@ -32,20 +32,22 @@ the same V_GS. During RESTORE the transmission gate MDRn/MDRp holds DG at VR, so
 return from the driver's rails leaves no charge on CC.
 
 **Error amplifier and hold.** A PMOS pair (MOA, MOB, two 4u/2u units each) with a 0.4 uA tail
-compares REP with DET. Its load mirror carries RL (2.2 MOhm) from output to input, which sets the
-gain near 4 and, with CVC (1.6 pF), the output pole at about 0.6 Mrad/s. The output reaches VC
+compares REP with DET. Its load mirror carries RL (6.6 MOhm) from output to input, which sets the
+gain near 12 and, with CVC (0.55 pF), the output pole at about 0.5 to 0.8 Mrad/s. The output reaches VC
 through the transmission gate MSWn/MSWp only while EN is high and HOLD low. In WAKE, INJECT and
 RESTORE the gate is open and VC keeps its value, so the amplifier keeps the bias it ran at.
 
 **Bias sink and start-bias limiter.** MB (gate VC) sinks the amplifier's bias from IBP through
-MLIM. MLIM, four units of the diode MSD, limits the sink to four times MSD's current, which PB2
-sets through MPS (10 MHz) and MPSX (added at 50 MHz by MSX). Because the core current is PTAT
+MLIM. MLIM, four units of the diode MSD, limits the sink to four times MSD's current, which the
+core's own mirror sets through MPS (10 MHz) and MPSX (added at 50 MHz by MSX), switched on by
+MPSS with EN. Because the core current is PTAT
 over rppd, the start bias rises with temperature as the crystal's need does.
 
 **AMP_OK.** A second PMOS pair (MCA, MCB) compares DET, low-passed by RCF and CCF (0.4 us), with
 the replica REP80. REP80's gate is switched between VR80 and VR76 by AMP_OK itself, so AMP_OK
-rises above 80 % of the set point and falls below 76 %. AMP_OK is a NOR of CMP and ENB, and
-MCPD holds CMP low in sleep, where the tail is off, so nothing draws current asleep.
+rises above 80 % of the set point and falls below 76 %. AMP_OK is a NOR of CMP, ENB and HOLD, so it
+is low asleep and through RESTORE, whose droop of DET would otherwise chatter, and MCPD holds
+CMP low in sleep, where the tail is off, so nothing draws current asleep.
 
 ## 2. Ports
 
@@ -71,11 +73,15 @@ lines, the divider and both amplifiers within a few microseconds. HOLD is high f
 the end of RESTORE, and the bias during injection is whatever VC held. When HOLD falls, the
 error amplifier takes over from the value it left.
 
-VC at a wake is a design choice: it is held on CVC through the sleep. MVL, an off PMOS from VDD,
-leaks more than the junctions at VC, so VC can only drift up, towards the start bias that MLIM
-caps. A short sleep (milliseconds at 85 C, seconds at room temperature) therefore wakes at the
-last steady bias, and a long one at the start bias, which overshoots the amplitude and never
-undershoots it. An operating point with EN low puts VC at VDD, which is the start bias.
+VC at a wake is a design choice: MVL pulls VC to VDD while EN is low, so every wake, after a
+sleep of any length, starts at the start bias that MLIM sets, and HOLD keeps it there through
+the injection. A held value would not survive a long sleep at 85 C, and it would buy little:
+the error amplifier is proportional with a 1 to 2 us output pole, so once HOLD falls VC reaches
+the value that the amplitude at the release calls for within about 5 us (50 cycles at 10 MHz,
+250 at 50 MHz). The bias 300 cycles after the release then follows the landed amplitude, not
+the wake value: it is within 10 % of steady only where the landing is within about 1 % of
+steady, and an overshoot of the landing lowers it. An operating point with EN low puts VC at
+VDD.
 
 The nodes that hold the regulator's state, for a steady run started from initial conditions,
 are listed in the next table.

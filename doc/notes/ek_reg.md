@@ -147,3 +147,15 @@ from 13.5u to 15u after that run, which gives 3.78 uA at tt (2.06 times the need
 ss_cold (1.52 times), by the operating point of ek_reg alone; the loop bench was not run again.
 The start bias at the four corners, from that operating point (10 MHz / 50 MHz, uA): tt 1.42 /
 3.78, ss_cold 0.96 / 2.66, ss_hot 1.39 / 3.62, ff_hot 2.02 / 5.14.
+
+At ff_hot the 10 MHz bench stopped before its figures: the 40 ohm crystal's amplitude grew at a
+fixed bias (self-limiting pole -3,000 1/s). The ek_drv in this tree still leaks about 230 nA into
+each pin at ff_hot (design review R14), which moves XI's DC through ek_amp's 11 MOhm self-bias;
+the run does not show whether that or ek_reg is the cause.
+
+The crossings were run with bias_start and bias_zero only, through hand-made corner headers
+(scratch, not committed); every one starts and gives iref_ratio = 1.000. The voltage on RREF
+after the ramp (mV): ss, 1.26 V, -20 C 86.9; ff, 1.14 V, 85 C 133.2; ss with best-case passives,
+1.14 V, -20 C 85.7; ff with worst-case passives, 1.26 V, 85 C 134.3; ss with best-case
+passives, 85 C 125.6; ff with worst-case passives, -20 C 93.3. No loop bench was run at a
+crossing.

@@ -159,3 +159,10 @@ after the ramp (mV): ss, 1.26 V, -20 C 86.9; ff, 1.14 V, 85 C 133.2; ss with bes
 1.14 V, -20 C 85.7; ff with worst-case passives, 1.26 V, 85 C 134.3; ss with best-case
 passives, 85 C 125.6; ff with worst-case passives, -20 C 93.3. No loop bench was run at a
 crossing.
+
+At ff_hot the 50 MHz bench ran to its end with both crystals dying: XI's DC sat at 0.53 V,
+0.51 V above XO's, the amplitudes fell to 0.141 Vpp (30 ohm) and 0.039 Vpp (10 ohm) and the
+regulator sat on its limiter (5.13 uA) with no crossover (`signoff sim ... loop_50m --corner
+ff_hot -j 1`, 2,374 CPU-seconds). This is the first cut's ff_hot failure of ek_drv's off-state
+leakage (design review R14), which this tree still holds; ek_reg's own figures there cannot be
+judged until the driver's leakage is fixed.

@@ -113,3 +113,11 @@ tolerance: setup
 	  $(PY) benches/startup.py --range $$1 --esr $$2 --target-offset $$3 > $$out; rc=$$?; \
 	  echo "$$1 $$2 ohm offset $$3 exit $$rc: $$(grep -E '^(cycles|inj_error_pct|landing_c10|trim_error_pct|confirm_error_pct) = ' $$out | tr '\n' ' ')$$(grep -m1 '^bench error' $$out)" >> build/tolerance.txt; \
 	done; cat build/tolerance.txt
+
+# The regulator loop's closed-loop step over at least 3/w_c at tt, both ranges: overshoot and
+# the margin it implies beside the margin of the loop gain (about 40 CPU-minutes).
+.PHONY: loop-check
+loop-check: setup
+	set -o pipefail; $(PY) benches/loop.py --range 10m --long-step | tee build/loop_check_10m.txt
+	set -o pipefail; $(PY) benches/loop.py --range 50m --long-step | tee build/loop_check_50m.txt
+	@grep -hE '^(pm_deg|step_overshoot_pct|step_overshoot_pm_deg|step_record_x_crossover|step_model_error_pct) ' build/loop_check_10m.txt build/loop_check_50m.txt

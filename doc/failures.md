@@ -26,6 +26,11 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | ek_amp (servo bench): XI - XO read in 2 us windows wobbled by 5 mV with a 20 us period. | The windows held no whole number of cycles: trapezoidal integration at T/25 runs the crystal 0.5 % slow, and a fraction of a 0.35 V swing stayed in each mean. | Means over whole cycles, from one rising zero crossing of XI - XO to another. |
 | ek_amp and ek_drv (benches): figures printed as a vector of thousands of values, or scaled by a waveform. | In an ngspice control block, `vdd` names the node's vector, not the deck's parameter. | The supply's value is written into the deck by the bench. |
 | ek_amp (servo and restore benches): a transient stopped on a time step too small at ss_hot and at 1.26 V, -20 C. | Not isolated: ngspice named the supply node behind the bench's 1 nH, with largest steps of T/25 and T/30. | Largest step T/40, which ran at those corners. |
+| ek_reg: the second cut's mirrors ran 1.4 to 1.7 times their ratio: IREF 1.57 uA for 1 uA at tt, 1.97 uA at ff_hot, the awake lines twice their current and ek_reg 4.8 uA awake (operating point of ek_reg alone, tt, 2026-12-23). | Drain-induced barrier lowering of the 4u/2u NMOS units at 0.1 uA: their diode sat at 0.155 V (0.067 V at ff_hot, not even saturated) against outputs at 0.4 to 0.8 V. | NMOS mirror and sink units of 2u/4u (diode at 0.21 V, 1.2 times at 0.6 V), one unit for each awake line, IREF from seven units: 0.94 uA, and ek_reg 2.75 uA awake at tt. |
+| ek_reg: with its output opened by HOLD, the error amplifier first had a gain of 582/V (sink current per volt of DET, over the sink current) and its output pole at 50 krad/s; the 10 MHz 40 ohm crystal's closed-loop settling still drifted by -269 % per 1,000 cycles at its end (loop bench step 1, tt). | A 0.4 uA tail with long loads and a 4 pF hold capacitor put the output pole under the envelope's crossover, with six times the first cut's gain. | RL (2.2 MOhm) across the load mirror and CVC 1.6 pF: 100/V and 0.63 Mrad/s, the first cut's transfer, with the hold kept. |
+| ek_reg: ss_cold steady amplitudes 0.307 Vpp (50 MHz, 30 ohm) and 0.331 Vpp (10 MHz, 40 ohm) with VSET = 0.100 VDD, 2 % over the window's floor (loop bench step 1, ss_cold). | The detector's peak offset shrinks in the cold, and VDD is 5 % low there. | VSET = 0.108 VDD. |
+| ek_reg: the 40 ohm (10 MHz) and 30 ohm (50 MHz) crystals had a loop gain of 2 to 3 where the 10 ohm ones had 13 to 19, and the 50 MHz amplitudes lay 9.3 % apart (loop benches, tt). | The sink's relative slope fell at the larger currents: MB left weak inversion, and MLIM in series leaves MB only nVt ln(I_limit/I) of drain voltage near the limit. The 40 ohm crystal at 10 MHz also runs with XO's trough near VSS (XI's DC is M1's V_GS, about 0.2 V), where its amplitude hardly follows the bias. | RL 6.6 MOhm (gain near 12) with CVC 0.55 pF, and the limiter's reference taken from the core's own mirror: loop gain 10 to 50, spreads 2.4 to 3.8 % at tt. |
+| ek_reg: 50 MHz, ss_cold: start bias 1.44 times the 30 ohm crystal's need (loop_50m, ss_cold). | The limiter falls to 0.70 of its tt value at ss_cold while this crystal's need falls only to 0.95. | MPSX 13.5u to 15u: 2.06 times at tt, 1.52 at ss_cold (operating point of ek_reg alone); not rerun in the loop bench. |
 
 ## Benches and extractor
 
@@ -336,3 +341,23 @@ From the loop bench's notes (doc/notes/loop.md, which keeps the runs behind each
     open-loop records on the twin crystal too (K_i and p_e scale with KQ exactly, the direct
     path does not), which needs the fitted tail split into its envelope and direct parts and
     its own check against the bench crystal.
+
+16. **The settling run found "no motional-current peak" in its last cycle while the crystal ran
+    at 0.41 Vpp** (loop_10m, tt). Cause: the largest of the last 1.5 cycles' samples at T/50
+    fell on the window's edge. Fix: the last interior local maximum.
+
+17. **157,000 time points for a 1,200-cycle settling run at T/50 once ek_ring and ek_drv were in
+    it** (scratch, tt). Cause: no chgtol. Fix: chgtol = 1 pC, 61,000 points.
+
+18. **40 ohm at 10 MHz, tt: bias drift 8 % over a record and the step model 14.6 % off.** Cause:
+    a loop gain of 2 (crossover 3 krad/s), so the Q/8 twin had not settled. Fix: Q/16, 1,600
+    cycles, and the regulator's gain raised (L(0) 28).
+
+19. **The step model misses the 40 ohm crystal's simulated closed-loop step by 19.5 % (limit 5 %)
+    at 10 MHz, tt.** Not fixed: the bench fails on it, so phase_margin_10m has no figure
+    (doc/notes/loop.md, item 19).
+
+20. **Cost: 1,600 CPU-seconds (10 MHz) and about 1,850 (50 MHz) a corner against 5 CPU-minutes.**
+    Cause: ek_ring in every crystal run (290 points a second against 1,060 without it) and
+    records at T/100 on the full-Q crystal. Not fixed: the records on the Q-scaled twin need the
+    fitted tail split into its envelope and direct parts (item 15).

@@ -61,7 +61,7 @@ CONFIRM_SKIP = 16
 STEPS = 100
 STEPS_TWIN = 50
 RELTOL = "1e-3"
-CHGTOL = "1e-12"
+CHGTOL = "1e-13"
 OPTIONS = f".option method=trap reltol={RELTOL} chgtol={CHGTOL}"
 
 VPP_DESIGN = 0.40             # starting amplitude of the pre-run at 1.2 V

@@ -34,7 +34,7 @@
 *   Iim0 carries im0 at t = 0, so Cm sees none until it falls) and Cm at vcm0. No ermkick bench
 *   uses uic.
 *
-* Integration: .option method=trap reltol=1e-3 chgtol=1e-12 and a maximum step of T/100 in every bench that holds one of
+* Integration: .option method=trap reltol=1e-3 chgtol=1e-13 and a maximum step of T/100 in every bench that holds one of
 * these crystals; Gear-2 at T/100 turns a Q of 1e5 into 7,500 (crystal ring-down bench).
 
 .subckt xtal A B VSS fs=10e6 rm=10 q=100e3 c0=2p cpad=1p im0=0 vcm0=0 tic=1p

@@ -1,7 +1,7 @@
 * ermkick crystal ring-down: simulated loaded Q of the four bench crystals against their model
 *
 * Checks the project's integration settings for a crystal; every bench that holds one uses them:
-*   .option method=trap reltol=1e-3 chgtol=1e-12 (those of the start-up benches), and a maximum time step of T/100 of the crystal's period.
+*   .option method=trap reltol=1e-3 chgtol=1e-13 (those of the start-up benches), and a maximum time step of T/100 of the crystal's period.
 * Each crystal of benches/xtal.sp alone, loaded as in the oscillator: two equal capacitors from
 * its pins to VSS, which with the crystal model's 1 pF pads give C_L between the pins,
 * C_L = (C_ext + C_pad)/2, so C_ext = 2*C_L - C_pad = 9 pF (5 pF, 10 MHz) or 7 pF (4 pF, 50 MHz).
@@ -65,7 +65,7 @@ Cb_50m_r30 b_50m_r30 0 {cx50}
 Ra_50m_r30 a_50m_r30 0 {rdc}
 Rb_50m_r30 b_50m_r30 0 {rdc}
 
-.option method=trap reltol=1e-3 chgtol=1e-12
+.option method=trap reltol=1e-3 chgtol=1e-13
 .save v(a_10m_r10) v(b_10m_r10) v(x10m_r10.x1.m1) v(x10m_r10.x1.m2)
 .save v(a_10m_r40) v(b_10m_r40) v(x10m_r40.x1.m1) v(x10m_r40.x1.m2)
 .save v(a_50m_r10) v(b_50m_r10) v(x50m_r10.x1.m1) v(x50m_r10.x1.m2)

@@ -329,7 +329,27 @@ def duty(t, v, level_v, a, b):
     return float(np.trapezoid(hi, tt) / (tt[-1] - tt[0]))
 
 
-def wake_figures(rec, c, st, f_ss, ninj):
+# The driver's output resistance in the landing budget (ek_drv's bench gives 20 to 27 ohm).
+R_OUT = 25.0
+
+
+def landing_budget(rng, esr, ninj, lam, f_ss, f_inj):
+    """Amplitude at the release over steady, from the injection budget (thesis, section 3.3.2):
+    (NINJ/N_opt) |sinc(pi NINJ d)| (1 - T_inj (R_m + 2 R_out)/(4 L_m)), N_opt = 1/(2 pi lambda p),
+    p = f_SS/f_s - 1 and d = f_inj/f_s - 1 against the series resonance that the driven crystal
+    follows, f_s taken with the step's warp so that all three frequencies are simulated ones."""
+    x = eklib.CRYSTALS[(rng, esr)]
+    fs = x["fs"] * (1 - (2 * math.pi / STEPS) ** 2 / 12)
+    p = f_ss / fs - 1
+    d = f_inj / fs - 1
+    lm = x["q"] * x["rm"] / (2 * math.pi * x["fs"])
+    arg = math.pi * ninj * d
+    sinc = abs(math.sin(arg) / arg) if arg else 1.0
+    loss = 1 - ninj / f_inj * (x["rm"] + 2 * R_OUT) / (4 * lm)
+    return ninj * 2 * math.pi * lam * p * sinc * loss
+
+
+def wake_figures(rec, c, st, f_ss, ninj, rng, esr):
     vdd = c["vdd"]
     t = rec.time
     env = ekx.envelope(t, rec.trace("v(xi)"), freq=f_ss)
@@ -365,7 +385,9 @@ def wake_figures(rec, c, st, f_ss, ninj):
         xo, xi = rec.trace("v(xo)"), rec.trace("v(xi)")
         emit("drive_duty_xo", duty(t, xo, vdd / 2, a, b))
         emit("drive_duty_xi", duty(t, xi, vdd / 2, a, b))
-        emit("lambda", fundamental(t, xo - xi, f_inj, a, b) / st["vm"])
+        lam = fundamental(t, xo - xi, f_inj, a, b) / st["vm"]
+        emit("lambda", lam)
+        emit("landing_budget", landing_budget(rng, esr, ninj, lam, f_ss, f_inj))
         m1 = (t >= t_on) & (t < t_on + 1 / f_ss)
         m2 = (t >= t_rel - 1 / f_ss) & (t < t_rel)
         emit("drv_high_first_v", float(xo[m1].max()))
@@ -443,7 +465,7 @@ def main():
     t_end = t_wake + (RECORD_CYCLES + 20) / f_ss
     run(wake_deck(rng, esr, c, files, t_end, tr["code"], ninj, t_wake), "wake", wd, costs)
     rec = ekx.read_raw(wd / "wake.raw", WAKE_TRACES)
-    wake_figures(rec, c, st, f_ss, ninj)
+    wake_figures(rec, c, st, f_ss, ninj, rng, esr)
     np.savez_compressed(wd / "wake_record.npz", time=rec.time, xi=rec.trace("v(xi)"),
                         xo=rec.trace("v(xo)"), sleep=rec.trace("v(sleep)"),
                         en_drv=rec.trace("v(xtop.en_drv)"), ready=rec.trace("v(ready)"),

@@ -1,7 +1,7 @@
 * bias_start.sp: ek_reg reference core start-up from a VDD ramp
 *
 * VDD ramps from 0 V to the corner's supply in 10 us with every enable low (sleep), through the
-* bench supply (1 ohm, 1 nH, 100 pF). The reference current is read as the voltage across the
+* bench supply (1 ohm, 100 pF on chip). The reference current is read as the voltage across the
 * core's resistor RREF (node NR), which is the core current times a constant resistance:
 *   iref_ratio = V(NR) at 110 us / max(V(NR) at 210 us, 10 mV)
 * The running core holds about 100 mV on RREF. A core that stays in its zero-current state
@@ -27,7 +27,7 @@ xreg  vdd 0 xi en hold restore enring range ibp iref aok ek_reg
 xamp  xi xo vdd 0 ibp en restore low range ek_amp
 xring vdd 0 enring range iref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 rinj rcnt ek_ring
-xdrv  vdd 0 enring rinj xi xo ek_drv
+xdrv  vdd 0 enring en rinj xi xo ek_drv
 rxi   xi 0 1T
 rxo   xo 0 1T
 

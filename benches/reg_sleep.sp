@@ -1,6 +1,6 @@
 * reg_sleep.sp: sleep power of ek_reg and of the analog core, every enable low
 *
-* Two circuits, each on its own bench supply (1 ohm, 1 nH, 100 pF): ek_reg with the blocks on
+* Two circuits, each on its own bench supply (1 ohm, 100 pF on chip): ek_reg with the blocks on
 * its IBP and IREF ports (ek_amp, ek_ring, ek_drv, all disabled), its VDD pin behind the probe
 * vpreg; and ermkick_core with the 10 MHz 40 ohm crystal, every logic signal low (ASLEEP).
 * Powers are VDD times the mean supply current over 20 to 40 us of a transient, after the
@@ -22,7 +22,7 @@ xreg  vddr 0 xi en hold restore enring range ibp iref aok ek_reg
 xamp  xi xo vddb 0 ibp en restore low range ek_amp
 xring vddb 0 enring range iref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 rinj rcnt ek_ring
-xdrv  vddb 0 enring rinj xi xo ek_drv
+xdrv  vddb 0 enring en rinj xi xo ek_drv
 xx1   xi xo 0 xtal_10m_r40
 xin1  low en      ek_in
 xin2  low hold    ek_in

@@ -227,7 +227,7 @@ class Bench:
             L += [f"vsup vsrc 0 {self.vdd}",
                   "xsup vsrc vdd 0 ek_vdd",
                   "xring vdd 0 0 rng iref " + " ".join(["0"] * 38) + " rinj rcnt ek_ring",
-                  "xdrv vdd 0 0 rinj xi xo ek_drv"]
+                  "xdrv vdd 0 0 vdd rinj xi xo ek_drv"]
         else:
             L += [f"vdd vdd 0 {self.vdd}"]
         return L
@@ -537,7 +537,7 @@ def crystal(b, esr, cross_check, long_step=False):
                                        f"{w[-1]:.3g} rad/s (largest {out['l_max']:.3g}): no "
                                        "crossover, the regulator does not regulate")
             continue
-        wc, pm = min(mg, key=lambda x: x[1])
+        wc, pm = looplin.worst_crossover(w, LL)
         out["pm" + key], out["wc" + key] = pm, wc
         out["wc_low" + key] = mg[0][0]
     out["L0"] = float(np.real(L[0]))
@@ -668,8 +668,8 @@ def main():
             emit("step_final_share_model", r["step_y_pred_end"])
     # the stricter reading: the smaller margin of the range's lowest- and highest-ESR crystals
     if all(res[e]["pm"] is not None for e in (hi, lo)):
-        worst = min((hi, lo), key=lambda e: res[e]["pm"])
-        emit("pm_deg", res[worst]["pm"])
+        worst, pm = looplin.smaller_margin({e: res[e]["pm"] for e in (hi, lo)})
+        emit("pm_deg", pm)
         emit("crossover_krad_s", res[worst]["wc"] * 1e-3)
         emit("dc_loop_gain", res[worst]["L0"])
         emit("pm_esr_ohm", worst, "{:d}")

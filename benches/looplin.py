@@ -160,6 +160,26 @@ def margins(w, L):
     return out
 
 
+def worst_crossover(w, L):
+    """The crossover with the smallest phase margin, as (w_c, pm_deg); LoopError when |L| never
+    crosses 1 (no crossover gives no figure)."""
+    mg = margins(w, L)
+    if not mg:
+        raise LoopError(f"|L| never crosses 1 between {w[0]:.3g} and {w[-1]:.3g} rad/s "
+                        f"(largest {float(np.max(np.abs(L))):.3g})")
+    return min(mg, key=lambda x: x[1])
+
+
+def smaller_margin(pm_by_crystal):
+    """The crystal whose loop has the smaller margin, and that margin, from a dict of margins
+    (degrees, None where a loop has no crossover). A crystal without a margin gives no figure."""
+    missing = [k for k, v in pm_by_crystal.items() if v is None or not math.isfinite(v)]
+    if missing or not pm_by_crystal:
+        raise LoopError(f"no phase margin for {missing or 'any crystal'}")
+    key = min(pm_by_crystal, key=lambda k: pm_by_crystal[k])
+    return key, float(pm_by_crystal[key])
+
+
 def closed_loop_step(w, H, t):
     """Step response of a causal stable transfer function known at the frequencies w (rad/s,
     increasing): y(t) = (2/pi) * integral_0^inf Re H(j w) sin(w t)/w dw. Re H is taken linear in w

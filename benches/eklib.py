@@ -131,12 +131,20 @@ def run(deck_text, name, wd):
     # and the logic keeps its (later) time. The logic's inputs then take effect up to one
     # rejected step late. That is accepted while the step is under REVERSAL_MAX; a larger one,
     # or any other error, fails the run.
+    #
+    # A singular matrix in the operating point's first Newton attempt is the one warning that
+    # stands when ngspice's gmin or source stepping, started right after it, completes: the
+    # operating point is then converged (the first-cut ring's DAC nodes, all at 0 V in sleep,
+    # give it; doc/failures.md). Anywhere else, or with no completed stepping, it fails the run.
     reversals = []
     bad = []
-    for l in lines:
+    op_singular = 0
+    for i, l in enumerate(lines):
         m = re.search(r"time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI", l)
         if m:
             reversals.append(float(m.group(1)) - float(m.group(2)))
+        elif "singular matrix" in l.lower() and op_stepping_completes(lines[i + 1:i + 6]):
+            op_singular += 1
         elif (re.search(r"(?i)\berror\b|timestep too small|aborted|singular matrix", l)
               and "no error" not in l.lower()):
             bad.append(l.strip())
@@ -146,11 +154,22 @@ def run(deck_text, name, wd):
     if rc != 0 or bad:
         raise BenchError(f"ngspice run {name} failed (exit {rc}): " + "; ".join(bad[:3]) + f" (see {log})")
     REVERSALS[name] = (len(reversals), max(reversals) if reversals else 0.0)
+    OP_SINGULAR[name] = op_singular
     return text
+
+
+def op_stepping_completes(following):
+    """True when the lines after a singular-matrix warning start gmin or source stepping and
+    report it completed, with nothing else in between."""
+    text = [l.strip() for l in following if l.strip()]
+    return (len(text) >= 2 and re.fullmatch(r"Note: Starting (dynamic gmin|true gmin|source) stepping", text[0])
+            is not None and re.fullmatch(r"Note: (Dynamic gmin|True gmin|Source) stepping completed",
+                                         text[1]) is not None)
 
 
 REVERSAL_MAX = 1e-9   # s: a fifth of the driver's margin to RINJ's edge at 50 MHz (50 ps delays)
 REVERSALS = {}        # run name -> (count, largest), printed by the benches
+OP_SINGULAR = {}      # run name -> singular-matrix warnings resolved by operating-point stepping
 
 
 def rusage(log_text):

@@ -477,6 +477,8 @@ def main():
         emit(f"{name}_run_s", k["s"])
         if k["points"] and k["s"]:
             emit(f"{name}_steps_per_s", k["points"] / k["s"])
+    for run_name, n in eklib.OP_SINGULAR.items():
+        emit(f"{run_name}_op_singular_warnings", n, "{:d}")
     for run_name, (n_rev, worst) in eklib.REVERSALS.items():
         if run_name == "wake":
             emit("cosim_reversals", n_rev, "{:d}")

@@ -46,6 +46,11 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | `landing` (amplitude at release over steady) read 1.11 to 1.24 where the plots showed about 1.0 a few cycles later (tt start-up runs). | The driver leaves XI at VDD and XO at VSS; the first cycles' peak-to-peak at XI carries the pins' DC return through RESTORE (6 cycles at 10 MHz, 10 at 50 MHz). | A second figure, `landing_c10`, 10 to 12 cycles after the release (0.97 to 1.08 at tt); `landing` kept as the specification's first whole cycle. |
 | `drv_run_na` printed -7 nA for ek_drv's current in RUN. | VPDRV runs from VDD to the driver's supply, so its current is positive into the driver; the bench negated it. | The sign dropped; the CI run prints 6.7 to 7.1 nA at tt. |
 | The trim search of the start-up benches first got chgtol by writing it into the reltol string. | ringtrim built its option line from method and reltol only. | ringtrim.options() joins method, reltol and any further options; every ring bench builds its line with it. |
+| The full-Q 10 MHz crystal in the macro lost 0.7 % of its amplitude in 600 steady cycles while the bias climbed 15 % (steady run at T/50, 40 ohm, tt). | Trapezoidal integration at 50 steps a period damps and warps the crystal (-1,300 ppm in frequency) and samples the amplifier's short conduction angle too coarsely. | Every full-Q run at T/100 (T/100 and T/200 then agree within 0.01 % in amplitude and 1 % in bias); only the Q/20 twin's pre-run runs at T/50. |
+| CLK passed pulses before READY in the wake runs with chgtol 1 pC (10 MHz, tt). | The clock gate's latch (ek_sq) rang over one coarse time step: with 1 pC of charge tolerance the step control let a latch node jump through its threshold and back. | chgtol 0.1 pC in the start-up benches and the ring-down bench; the gate then holds CLK low until READY (zero pulses). |
+| The supply node rang at about 500 MHz at every driver edge (start-up runs with a 1 nH supply lead). | The lead's inductance against the 100 pF on-chip decoupling, with little damping, at a step the bench did not need to resolve. | The bench supply (benches/supply.sp) is 1 ohm and 100 pF, no inductance: a power-management chip's regulator output as the specification states it. |
+| Every wake run (start-up benches, CI run of 2026-12-23) stopped with "singular matrix: check node xtop.xcore.xring.rc2_m" although ngspice went on and finished. | In sleep every node of the first-cut ring's DAC sits at 0 V, and the operating point's first Newton attempt meets a singular matrix there; ngspice's dynamic gmin stepping then converges. The bench treated the warning as a failed run wherever it stood. | The benches accept that warning only when gmin or source stepping starts on the next line and completes (counted as `wake_op_singular_warnings`); anywhere else it still fails the run (tests/test_eklib_log.py). The ring's DAC of MOS unit sources (design review R22) removes the resistor nodes. |
+| bias_start and reg_sleep failed with "Too few parameters for subcircuit type ek_drv" (CI run of 2026-12-23). | ek_drv gained the EN_AMP port (reverse gate drive in sleep) and the two decks kept the old port list. | Both decks wire EN_AMP. |
 
 ## Ring (ek_ring) and its benches
 
@@ -128,6 +133,14 @@ From the ring's design notes (doc/notes/ek_ring.md, which keeps the runs behind 
     before, +0.047 % now). Cause: the previous bench stepped the supply source alone, so EN
     and the code bits stayed at the old VDD while the ring's supply moved; in the macro they
     come from ek_ctrl on the same VDD. ring.py moves them together (alterparam vdd).
+16. **A divide-by-two for a 50 % duty failed at the benches' time step** (a second ring design,
+    scratch, 10 MHz and 50 MHz, tt). For the drive's 50 % duty (design review R33) the ring ran
+    at twice the frequency into a divide-by-two of static transmission-gate flops, with and
+    without non-overlapping two-phase clocks. At T/100 of the crystal the flops' bistable nodes
+    jumped within one step and the divider missed or doubled edges; at 10 ps steps it worked,
+    and chgtol 1e-15 gave "timestep too small". Fix: no divider; a ring starved on both sides
+    by mirrored currents, whose duty is 50 % by construction, (3 t_f + 2 t_r)/(5 (t_r + t_f))
+    at its output tap. That design is not in this cut's schematic yet (R22, R33 open).
 
 ## Logic (ek_ctrl)
 

@@ -25,66 +25,82 @@ crystal cycles, for a 10 MHz or a 50 MHz crystal. The method is precisely timed 
 
 ## Results
 
-Typical corner (tt: 1.20 V, 27 C), schematic netlists with estimated wire loads, logic through
-d_cosim. Made by `signoff sim signoff/ermkick.toml BENCH --corner tt -j 1` (2026-12-23; folders
-`build/signoff/ermkick.sim.BENCH/`) and again, to the last digit, by the last sign-off run: CI
-(`bash .ci/run`) on a clean clone of commit 37effa8, 2026-12-23, SIGNOFF OPEN, whose table is
-`build/signoff/ermkick/spec/table.md`. The other corners and the mismatch draws are in the next
-table; what fails there stands in `signoff/pending`.
+Made by one sign-off run, `signoff run signoff/ermkick.toml` on commit 58f2b19 in a clean worktree
+(2026-12-23; schematic netlists with estimated wire loads, the logic through d_cosim; every
+corner of the specification). Its circuits and benches are those of this commit; what fails
+stands in `signoff/pending` with its reason. Typical corner (tt: 1.20 V, 27 C):
 
 | figure | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm | limit |
 |---|---|---|---|---|---|
-| start-up, wake to 90 % (cycles) | 65.4 | 214.2 | 77.9 | 205.8 | <= 300 |
+| start-up, wake to 90 % (cycles) | 65.4 | 214.4 | none (pre-run) | none (pre-run) | <= 300 |
+| steady amplitude at XI (Vpp) | 0.406 | 0.396 | none | none | 0.3 to 0.6 |
+| steady-state power (uW) | 19.9 | 24.0 | none | none | <= 60 (10 MHz) |
+| start-up energy (nJ) | 3.20 | 12.31 | none | none | <= 30 (10 MHz) |
 | NINJ (ring cycles, 1.3 N_opt) | 50 | 199 | 64 | 192 | |
-| release after the wake (cycles) | 65.4 | 214.2 | 77.9 | 205.8 | |
-| amplitude at release / steady (first cycle) | 1.24 | 1.11 | 1.21 | 1.17 | |
-| amplitude 10 to 12 cycles after release / steady | 1.08 | 0.97 | 1.08 | 1.05 | |
-| steady amplitude at XI (Vpp) | 0.392 | 0.382 | 0.391 | 0.382 | 0.3 to 0.6 |
-| steady frequency (Hz) | 10,007,028 | 9,999,260 | 50,027,165 | 49,998,217 | |
-| steady-state power (uW) | 23.9 | 28.3 | 63.0 | 98.4 | <= 60 (10 MHz); stretch <= 150 (50 MHz) |
-| start-up energy (nJ) | 3.18 | 11.90 | 2.95 | 8.60 | <= 30 (10 MHz) |
-| lambda (drive fundamental / steady) | 3.74 | 3.76 | 3.73 | 3.77 | |
-| XI's DC error 32 cycles after release (mV) | +0.5 | -10.1 | +24.5 | +13.9 | 20 (plan, R3) |
-| driver high level, first / last injection cycle (V) | 1.202 / 1.199 | 1.203 / 1.201 | 1.203 / 1.186 | 1.200 / 1.191 | |
-| ek_drv supply current in RUN (nA) | 7.1 | 7.0 | 6.8 | 6.7 | |
-| trim code found, its error against f_SS (%) | 1590, +0.017 | 1588, +0.008 | 1553, -0.020 | 1552, +0.000 | |
-| bench run time: pre-run + steady + trim + wake (s) | 164 + 383 + 103 + 691 | 167 + 383 + 102 + 742 | 0 + 1097 + 99 + 818 | 0 + 1100 + 99 + 853 | 90 min a run |
-| ngspice steps a second, steady / wake | 318 / 301 | 319 / 295 | 292 / 251 | 291 / 245 | |
+| RINJ over INJECT against f_SS (%) | +0.004 | -0.011 | none | none | +-0.1 (own row) |
+| drive duty at XO; lambda | 0.337; 3.25 | 0.337; 3.34 | | | 0.5; 3.65 assumed |
+| amplitude at release / 10 to 12 cycles later (of steady) | 1.13 / 1.02 | 1.17 / 1.04 | | | |
+| XI's DC 32 cycles after the release (mV) | +52.1 | +20.1 | | | 20 (own row) |
+| bias 300 cycles after the release against steady (%) | -97.6 | -98.1 | | | +-10 (own row) |
+| READY after the wake (cycles); CLK pulses before it | 142.7; 0 | 287.7; 0 | | | 0 pulses |
+| trim code; search and confirmation against f_SS (%) | 1587; +0.094, +0.021 | 1585; +0.085, +0.032 | | | |
 
-Other rows at tt: phase margin of the regulator's loop, smaller of the lowest- and highest-ESR crystal, 81.6 deg (10 MHz) and 79.5 deg (50 MHz), limit 45 (`signoff sim ... loop_Xm --corner tt -j 1`, 328 s and 627 s wall, 9.8 and 19 CPU-minutes); ring trim coverage 0.026 to 0.027 % (10 and 50 MHz, two mismatch draws each, limit 0.1 %; `signoff sim ... trim_Xm --corner tt --samples 2 -j 1`, 54 to 68 s a run);
-crystal ring-down Q error 0.068 % (limit 2 %, design review R10); the logic's bench 22 cases,
-failures = 0. The Verilog-A model is not built (its rows are pending). The ek_drv currents and the
-amplitudes 10 to 12 cycles after the release are the sign-off run's (the `signoff sim` runs
-preceded those two figures' final form).
-Start-up equals the release in all four: the crystal lands above 90 % and stays there. `make demo`
-(2026-12-23, after these runs) gave the 10 MHz 40 ohm figures again to the last digit (214.164
-cycles, 0.38176 Vpp, 28.3075 uW, 11.8959 nJ) and made the plot below.
-
-### At the corners (first full sign-off run)
-
-From the CI runs of commits e179f14 and 37effa8 (`bash .ci/run` on a clean clone, empty HOME,
-2026-12-23; both gave the same figures; the second ended SIGNOFF OPEN in 83 minutes on 8 cores,
-with one more start-up run on the machine for 40 of them; the first took 77.5 minutes). Start-up
-in cycles / steady amplitude in Vpp; "none" is a run that gave no figure, with its cause in
-`signoff/pending`.
-
-| corner | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm |
-|---|---|---|---|---|
-| tt | 65.4 / 0.392 | 214.2 / 0.382 | 77.9 / 0.391 | 205.8 / 0.382 |
-| ss_cold (1.14 V, -20 C) | 65.5 / 0.346 | 214.5 / 0.271 (under 0.3) | 78.0 / 0.343 | none: the steady run does not settle (regulator on its limit) |
-| ss_hot (1.14 V, 85 C) | 65.5 / 0.398 | 214.4 / 0.348 | 78.2 / 0.395 | none: the steady window needs more than 3,200 cycles |
-| ff_hot (1.26 V, 85 C) | none: the crystal stops (ek_drv's off-state leakage, 230 nA, lifts XI's DC) | none (the same) | none (the same) | none (the same) |
-
-Loop phase margin: 10 MHz tt 81.6 deg, no figure at ss_cold, ss_hot (the 40 ohm crystal's
-regulator on its limit) and ff_hot (bias still drifting); 50 MHz tt 79.5, ss_hot 80.1, ff_hot 79.2, ss_cold
-no figure (30 ohm on its limit; 10 ohm 31.9 deg). Trim coverage: 79 of 80 runs 0.022 to 0.035 %;
-one (50 MHz ss_cold, sample 6) timed out in its operating point. Ring at the code nearest f_nom:
-drift -466 to +588 ppm/C, supply -0.003 to +0.023 %/mV, settling within 0.03 %, error at a wake
-after +-30 mV or +-15 C -0.25 to +0.81 % (second review, case 1). The CI run's own table is
-`build/signoff/ermkick/spec/table.md`.
+"none (pre-run)": the 50 MHz benches' pre-run on a Q/10 twin crystal has not settled after 800
+cycles, so no steady state, trim or wake follows (signoff/pending, prerun_50m).
 
 ![10 MHz 40 ohm wake at typical](doc/startup_10m_r40.png)
 
+The plot was made by `benches/plot_startup.py` from that run's 10 MHz 40 ohm record at tt;
+`make demo` makes it again from a run of its own.
+
+### At the corners
+
+Start-up in cycles / steady amplitude in Vpp, same run; "none" is a run that gave no figure.
+
+| corner | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm |
+|---|---|---|---|---|
+| tt | 65.4 / 0.406 | 214.4 / 0.396 | none: pre-run unsettled | none: pre-run unsettled |
+| ss_cold (1.14 V, -20 C) | none: pre-run unsettled | 214.6 / 0.349 | none: singular matrix in the ring's DAC | none: pre-run unsettled |
+| ss_hot (1.14 V, 85 C) | 65.4 / 0.409 | 214.4 / 0.393 | none: pre-run unsettled | none: pre-run unsettled |
+| ff_hot (1.26 V, 85 C) | 566.9 (over 300) / 0.455 | none: 67.7 % of steady at the record's end / 0.444 | none: steady run unsettled | none: 61.8 % at the end / 0.448 |
+
+At ff_hot the first-cut ring drives the pins with a duty of 0.22 (lambda 2.26) and runs 0.16 to
+0.24 % fast while the driver switches. The block rows hold at every corner: ek_drv off 0.02 to
+1.92 nA into a pin (limit 3), R_out 20.2 to 26.7 ohm, duty from a 50 % RINJ 50.29 to 50.37 %,
+droop 1.4 to 1.7 %; ek_amp's servo 3.2 to 7.8 mV against 10 nA (limit 10), margin 50.3 to
+62.2 deg; RESTORE leaves XI 7.3 to 11.0 mV off its DC (block bench); the macro asleep 0.287 uW at
+tt (limit 0.5) and at most 1.31 uW (ff_hot, limit 5); the reference starts from a VDD ramp (ratio
+1.00 at every corner); regulated amplitude over ten mismatch draws sigma/mean 1.41 % (limit
+1.67 %); trim coverage 0.022 to 0.036 % (10 MHz, 40 runs) and 39 of 40 runs at 50 MHz; crystal
+ring-down Q error 0.068 %; the logic's bench 0 failures. The ring's drift (-466 to +588 ppm/C),
+its change at a wake after 15 C or 30 mV (-0.25 to +0.81 %) and the 50 MHz supply figure at
+ss_cold miss their rows; the loop benches give no figure (stopped at 15 minutes); the model and
+the logic's flow are not built.
+
+### Sign-off run time
+
+From the same run (8 cores, 829 CPU-minutes of user time in 109 minutes; the loop benches then
+stopped at 40 minutes, now at 15). Minutes are each bench's runs summed over corners and
+samples, one ngspice process a run (the loop benches run two); steps a second are ngspice's own
+count with eight runs side by side.
+
+| bench | runs | minutes | steps a second |
+|---|---|---|---|
+| startup_10m_r40 | 4 | 206 | pre-run 140 to 156, steady 179 to 194, wake 131 to 139 |
+| startup_10m_r10 | 4 | 159 (ss_cold stops in the pre-run) | as 40 ohm |
+| loop_50m | 4 | 160 (time-out, two processes) | |
+| loop_10m | 4 | 116 (two processes) | |
+| startup_50m_r30 | 4 | 60 (three stop in the pre-run) | |
+| trim_50m | 40 | 45 | |
+| trim_10m | 40 | 39 | |
+| startup_50m_r10 | 4 | 32 (all stop early) | |
+| restore, ring_10m, ring_50m, reg_match, servo, drv | 4 to 10 each | 6 to 11 each | |
+| the other benches | | under 1 each | |
+| total | | 861 | |
+
+The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 38
+to 55 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
+ring in every step.
 
 ## Two commands
 

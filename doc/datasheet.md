@@ -4,10 +4,12 @@ Fast-restart Pierce crystal oscillator macro for IHP SG13G2, sg13_lv devices, on
 wake a trimmed ring oscillator drives the crystal near resonance for NINJ cycles, so the crystal
 lands near its steady energy when the amplifier takes over.
 
-Status: first cut. Every figure here is a simulation of the schematic netlists (estimated
-wire-load capacitors, no layout) at the typical corner (tt, 1.20 V, 27 C), made on 2026-12-23 by
-`signoff sim signoff/ermkick.toml BENCH --corner tt -j 1` unless stated. The other corners and
-mismatch are judged by the CI run; open items are in `signoff/pending`.
+Status: first cut. The figures of the wake tables below are simulations of the first cut's
+schematic netlists at the typical corner, made on 2026-12-23 by `signoff sim
+signoff/ermkick.toml BENCH --corner tt -j 1`, before the amplifier's servo, the driver's off
+state and the regulator were repaired for the corners. The figures of the present circuits, at
+every corner, are in the README ("Results", one sign-off run of commit 58f2b19); open items are
+in `signoff/pending`. The datasheet is rewritten with the model and the layout.
 
 ## Operating conditions
 

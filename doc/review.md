@@ -36,6 +36,36 @@ read from it.
 | C3 | Rail-to-rail drive with VSET = VDD/k; benches print `drv_high_first_v`, `drv_high_last_v`. | Fixed: 10 MHz tt 1.203/1.201 V (40 ohm), 1.202/1.199 V (10 ohm) at VDD = 1.2 V; 50 MHz: 1.200/1.191 V (30 ohm), 1.203/1.186 V (10 ohm). | as R2 |
 | C4 | Loop benches linearise at both the lowest- and the highest-ESR crystal and print the smaller margin as `pm_deg`. | Fixed in the bench: tt 81.6 deg (10 MHz, set by the 10 ohm crystal; 40 ohm 94.3) and 79.5 deg (50 MHz, 10 ohm; 30 ohm 99.2). ss_cold is still open: 50 MHz 10 ohm has 32 deg (crossover on the direct path above ek_reg's output pole), and the highest-ESR crystals sit on the limiter (no crossover; fix proposed: the start-bias diode's mirror doubled, tested at 10 MHz 40 ohm ss_cold: 81.7 deg); both in signoff/pending. | `signoff sim signoff/ermkick.toml loop_10m --corner tt` (and loop_50m) |
 
+## Findings of the first cut's review (R13 to R38)
+
+The findings of the review of the first cut, of the revised plan and of the first cut's
+waveforms ("ermkick design review", sections "Review of the first cut", "The revised plan,
+reviewed again" and "The first cut's waveforms, read cycle by cycle"). Unless a row says
+otherwise, its figures come from one sign-off run, `signoff run signoff/ermkick.toml` on commit
+58f2b19 in a clean worktree (2026-12-23, schematic netlists, every corner; folders
+`build/signoff/ermkick/spec/BENCH/CORNER/`), whose circuits and benches are those of this
+commit.
+
+| id | run or test | result now | run |
+|---|---|---|---|
+| R13 | Bench `sleep` (the whole macro, every enable low, transient, rows `sleep_power_tt` and `sleep_power`); `reg_sleep` and `sleep_amp_drv` for the blocks. ek_reg's reference core is biased in sleep and IREF is gated by EN_RING; AMP_OK's comparator and its enable gate have no pull-up fighting the pair. | Met: the macro asleep 0.287 uW at tt (limit 0.5) and 0.19 to 1.31 uW at the corners (ff_hot the most, limit 5); ek_reg alone 0.27 uW at tt (0.19 to 0.49 uW); ek_amp and ek_drv 0.4 to 459 nW. | sleep, reg_sleep, sleep_amp_drv at every corner |
+| R14, R28 | ek_amp's DC servo (rows `servo_hold_mv`, `servo_hold_dc_mv`, `servo_pm_deg`); ek_drv's off state with reverse gate drive and joined, diode-held rails (rows `drv_leak_na`, `drv_leak_dc_na`, `drv_rout_ohm`, `drv_droop_pct`); no gate above VDD. | Met at every corner: servo hold 3.2 to 7.8 mV with the crystal running and 3.0 to 5.5 mV at the four crystals' bias (limit 10 mV), servo margin 50.3 to 62.2 deg; ek_drv off 0.016 to 1.92 nA with the pins at 0.1 to 0.5 V (1.04 nA at most at the amplifier's DC), R_out 20.2 to 26.7 ohm, droop 1.4 to 1.7 %. The 10 MHz crystals now run at ff_hot (steady 0.444 to 0.455 Vpp). | servo, drv_leak, drv at every corner; startup_10m_* at ff_hot |
+| R15, R29 | PTAT start-bias limiter in ek_reg; rows `start_bias_10m`, `start_bias_50m` (start bias over the worst crystal's steady bias) on the loop benches. | No figure in CI: the loop benches stop at CI's 15-minute time-out (loop_bench_cost). Before that time-out existed the limiter printed 2.03 (tt) and 1.75 (ss_cold) at 10 MHz (ek_reg design notes). The 10 MHz 40 ohm crystal regulates at 0.349 Vpp at ss_cold (first cut 0.271). | loop_10m, loop_50m; startup_10m_r40 at ss_cold |
+| R16, R17, C4 | Loop benches with every block that loads XI, XO and IREF; the step model's error against a simulated closed-loop step gated at 5 %; `make loop-check`. | Open: no figure in CI (time-out, as R15). The last complete runs missed the 5 % step-model gate (19.5 % at 10 MHz tt); margins of the loop gain there 73 to 122 deg (ek_reg design notes and the loop bench notes). `make loop-check` was not run on this commit. | loop_10m, loop_50m |
+| R18 | HOLD keeps the error amplifier's output (the transmission gate opens, VC holds); row `bias_settle_*` (bias 300 cycles after the release against steady, +-10 %). | Open: the bias is far from steady 300 cycles after the release: -97.6 % (10 MHz 10 ohm, tt) and -98.1 % (40 ohm, tt), +12.9 to +286 % at ss_hot and ff_hot. The crystal lands above steady (1.13 to 1.29 at the first cycle) and the regulator turns the bias almost off until the envelope comes down. | startup_10m_r10, startup_10m_r40 at every corner |
+| R19, R3 | RESTORE ties XI to XO through rhigh and presets the servo's nodes (row `restore_xi_dc_mv`); rows `xi_dc_*` in the wake. | Open at the macro: XI's DC 32 cycles after the release is 20.1 mV (10 MHz 40 ohm, tt), 52.1 mV (10 ohm, tt), 60.4 mV (10 ohm, ss_hot), -9.5 mV (40 ohm, ss_cold); limit 20 mV. The block bench (`restore`), whose bias stays steady, leaves 7.3 to 11.0 mV at every corner; the macro's regulator does not keep the bias steady (R18). | restore; startup_10m_* |
+| R20, R32, C1 | Ring rows `ring_drift_*`, `ring_supply_*`, `ring_settle_*`, `ring_wake_*` (benches ring_10m, ring_50m). | Open: the ring is the first cut's (no regulated rail from a flat reference, resistor DAC); drift -426 to +298 ppm/C (10 MHz) and -466 to +588 ppm/C (50 MHz) against the rows' 200 (the architecture now asks 33); supply within 0.01 %/mV except 50 MHz ss_cold (+0.023); settling within 0.03 %; at a wake after 15 C or 30 mV -0.25 to +0.53 % (10 MHz) and -0.11 to +0.81 % (50 MHz) against 0.1 %. The ring the architecture now asks is signoff/pending ring_v2. | ring_10m, ring_50m |
+| R21, R34 | Start-up benches: the trim from the ring's DC unit currents with ek_reg's IREF and the ring's real loads, confirmed by a transient with ek_drv switching into the pins (`confirm_error_pct`); RINJ's mean frequency over INJECT against f_SS (`inj_error_pct`, own rows +-0.1 %). | tt: inj_error +0.004 % (10 ohm) and -0.011 % (40 ohm); ss_cold -0.054 %, ss_hot +0.023 to +0.080 %; ff_hot +0.235 % (10 ohm) and no figure for 40 ohm (its confirmation read +0.160 %: the ring runs fast while the driver switches, and that crystal ends its record at 67.7 % of steady). | startup_10m_* at every corner |
+| R22, R31 | The README's bench table (CPU-minutes and steps a second from this run). | Open (ci_time): 829 CPU-minutes (user time) in 109 minutes on 8 cores, against the aim of 240; the 10 MHz start-up benches take 38 to 55 minutes a run with eight side by side, 130 to 140 steps a second in the wake. The loop benches, which need 27 to 45 CPU-minutes a corner, are stopped at 15 minutes. | this run |
+| R23 | Steady runs start from the pre-run twin's end state, static RUN levels, no logic, no HOLD (1,100 cycles at T/100); they print `env_slope_frac` and `bias_drift_pct`. | 10 MHz: the steady window holds from its first cycle at every corner that ran; envelope slope -0.015 to +0.11 of the free decay rate, bias drift -1.3 to +4.7 % over the window. 50 MHz: the pre-run (Q/10 twin, 800 cycles) has not settled at tt, ss_cold and ss_hot (slope -0.18 to -0.31 against the bench's 0.1); 1,600 cycles settle it at tt (slope -0.03 at Q/10, -0.0004 at Q/4; scratch, 2026-12-23), not taken into CI for its time (see R22). | startup_* at every corner |
+| R24, R25 | The logic's repairs and CAL. | Waits for the logic's issue (ctrl_cal, ctrl_damp, fault_R5, fault_R6, fault_R9). | none |
+| R26 | Bench `reg_match`, ten mismatch draws at tt (row `reg_amplitude_match`, samples). | Met: sigma/mean 1.41 % over ten draws (limit 1.67 %, so 3 sigma within 5 %). | reg_match at tt, 10 samples |
+| R27, R37 | Trim coverage benches from simulated frequencies; the start-up benches' own trim search and its confirmation. | Open for R27: the coverage still rests on a spline through simulated codes, and the codes that bound the worst gap are not simulated. Coverage now: 10 MHz 0.022 to 0.036 % in all 40 runs; 50 MHz 39 of 40 (one operating point does not finish in the resistor DAC, trim_50m). R37: the search's code lies within 0.094 % of f_SS at tt (10 ohm; 0.085 % for 40 ohm), and the confirming transient with the driver switching reads +0.021 and +0.032 %. | trim_10m, trim_50m; startup_10m_* |
+| R30, R38 | `make tolerance` (the worst crystal of each range woken at f_SS*(1 +- 0.001), tt). | Not run on this commit. | none |
+| R33 | Drive duty at the pins (`drive_duty_xo`) and lambda from the drive's fundamental (`lambda`). | Open: the ring's output duty is still the first cut's, 0.337 at tt (0.219 at ff_hot), so lambda is 3.25 to 3.34 at tt and 2.26 at ff_hot against the 3.65 that NINJ assumes. ek_drv alone keeps a 50 % RINJ at 50.2 to 50.3 % (row `drv_duty_pct`). A ring starved on both sides, 50 % by construction, is designed but not in this cut (doc/failures.md, ring item 16). | startup_10m_*; drv |
+| R35 | ek_sq's glitch-free gate holds CLK low until READY (rows `clk_before_ready_*`). | Met wherever a wake ran: 0 CLK pulses before READY at every 10 MHz corner. | startup_10m_* |
+| R36 | AMP_OK with hysteresis (80 % up, 76 % down taps). | READY 142.7 cycles (10 ohm) and 287.7 cycles (40 ohm) after the wake at tt, 73 to 77 cycles after the release; the chattering is not read separately. | startup_10m_* at tt |
+
 ## Review by reading: netlists and waveforms around the wake and the release
 
 What was read: the five leaf netlists and the top (`netlist/*.spice`), and the wake runs of the

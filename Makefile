@@ -86,7 +86,7 @@ pytest: setup
 ringdown:
 	set -o pipefail; cd benches && ngspice -b xtal_ringdown.sp | grep -E "^q_err_pct"
 
-# The sign-off run: every row of signoff/ermkick.toml at every corner (about an hour on 8 cores).
+# The sign-off run: every row of signoff/ermkick.toml at every corner (about 85 minutes on 8 cores).
 # Its last line is the verdict; only SIGNOFF PASS is signed off. The pending list is printed.
 signoff: setup netlist-check
 	@echo "--- signoff/pending (what is not met or not built yet, with its reason)"

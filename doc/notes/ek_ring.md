@@ -182,3 +182,34 @@ within 0.05 % holds everywhere. ring.py runs 88 to 137 s of one core (limit 180 
 
 ringtrim at tt (previous, unchanged): 50.01 MHz -> code 1551, 50.00135 MHz (-0.017 %),
 12 transients, 97 s; 10.0025 MHz -> code 1583, 9.99842 MHz (-0.041 %), 12 transients, 112 s.
+
+## A second ring, designed in scratch and not in the schematic (2026-12-23)
+
+For the architecture's ring (design review R20, R22, R32, R33) a second design was simulated in
+scratch runs at tt, with the first cut's ports (VDD VSS EN RANGE IREF TC[30:0] TF[6:0] RINJ
+RCNT). It is not in `xschem/ek_ring.sch`; the first cut stands, and signoff/pending keeps
+ring_v2 open. What it was, and where it stood:
+
+- Reference current I_X = beta*VDD/R0: a divider of rppd (RD1, RD2, on through a PMOS in
+  EN's phase) sets VREF; a PMOS-pair OTA (tail from IREF's diode, NMOS mirror load, output D
+  with CD, pulled low in sleep) drives an NMOS follower that holds X at VREF across R0 (rppd
+  with 20 % rhigh in series, to VSS). Since the ring's swing also scales with VDD, the
+  frequency's VDD term cancels to first order.
+- DAC of MOS units, no resistor nodes: the follower's current mirrored into an NMOS diode;
+  20 base units and 31 coarse units (0.5u/2u NMOS, each its own instance, each with a
+  0.5u/0.13u switch on TC[k]); the fine bits from a second diode of 8 LSB units, binary fingers
+  with switches on TF[k]; the sum into a PMOS diode that replicates the stages' PMOS sources,
+  and from it an NMOS diode for the stages' NMOS sources.
+- Five stages starved on both sides (PMOS and NMOS sources of 4u, 2u/0.5u, two fingers), so
+  the duty at a tap is (3 t_f + 2 t_r)/(5 (t_r + t_f)), 50 % when the two currents match;
+  range capacitors switched on their lower plate with the plate tied to VSS through an NMOS in
+  RANGE's complement, so no plate floats; odd nodes pulled high and even nodes low in sleep.
+  RINJ buffers stage 2, RCNT stage 4.
+- tt, code 2048: 10 MHz range 20.88 MHz at RINJ, duty 45.3 %, RCNT 0.193 of a period behind,
+  43 uA; 50 MHz range 74.46 MHz, duty 49.7 %, period spread 0.056 %, 46 uA, bias settling over
+  about 20 periods (20.6 to 13.6 ns). It still needed its capacitors or R0 scaled by about 2.1
+  (10 MHz) and 1.5 (50 MHz), faster bias settling (smaller CD or a larger OTA tail), the duty at
+  10 MHz checked, and its trim coverage, drift and settling at the corners run. The ring alone
+  ran 200 to 270 steps a second in a 12 us transient.
+- A divide-by-two after a ring at twice the frequency, for a 50 % duty, failed at the benches'
+  time step (doc/failures.md, ring item 16).

@@ -79,28 +79,28 @@ the logic's flow are not built.
 
 ### Sign-off run time
 
-From the same run (8 cores, 829 CPU-minutes of user time in 109 minutes; the loop benches then
-stopped at 40 minutes, now at 15). Minutes are each bench's runs summed over corners and
-samples, one ngspice process a run (the loop benches run two); steps a second are ngspice's own
-count with eight runs side by side.
+CI, `bash .ci/run` on a clean clone of commit 7afe543 with an empty HOME (2026-12-23, 8 cores):
+SIGNOFF OPEN in 79 minutes, 528 CPU-minutes of user time, every row with the same verdict as in
+the run above. Minutes are each bench's runs summed over corners and samples (one ngspice process
+a run; the loop benches run two and stop at their 15-minute time-out); steps a second are
+ngspice's own count with eight runs side by side.
 
 | bench | runs | minutes | steps a second |
 |---|---|---|---|
-| startup_10m_r40 | 4 | 206 | pre-run 140 to 156, steady 179 to 194, wake 131 to 139 |
-| startup_10m_r10 | 4 | 159 (ss_cold stops in the pre-run) | as 40 ohm |
-| loop_50m | 4 | 160 (time-out, two processes) | |
-| loop_10m | 4 | 116 (two processes) | |
-| startup_50m_r30 | 4 | 60 (three stop in the pre-run) | |
-| trim_50m | 40 | 45 | |
-| trim_10m | 40 | 39 | |
-| startup_50m_r10 | 4 | 32 (all stop early) | |
-| restore, ring_10m, ring_50m, reg_match, servo, drv | 4 to 10 each | 6 to 11 each | |
+| startup_10m_r40 | 4 | 174 | pre-run 165 to 167, steady 210 to 217, wake 151 to 168 |
+| startup_10m_r10 | 4 | 136 (ss_cold stops in the pre-run) | pre-run 169 to 181, steady 212 to 218, wake 157 to 169 |
+| loop_10m, loop_50m | 4 each | 15 a run (time-out) | |
+| startup_50m_r30 | 4 | 53 (three stop in the pre-run) | |
+| trim_10m | 40 | 41 | |
+| trim_50m | 40 | 39 | |
+| startup_50m_r10 | 4 | 25 (all stop early) | |
+| restore, reg_match, ring_10m, ring_50m, servo, drv | 4 to 10 each | 4 to 10 each | |
 | the other benches | | under 1 each | |
-| total | | 861 | |
+| total (user time) | | 528 | |
 
-The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 38
-to 55 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
-ring in every step.
+The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 31
+to 47 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
+ring in every step. A 2-core machine would not finish within CI's 120 minutes.
 
 ## Two commands
 

@@ -98,8 +98,8 @@ ngspice's own count with eight runs side by side.
 | the other benches | | under 1 each | |
 | total (user time) | | 528 | |
 
-The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 31
-to 47 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
+The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 38
+to 48 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
 ring in every step. A 2-core machine would not finish within CI's 120 minutes.
 
 ## Two commands

@@ -143,11 +143,10 @@ def run(deck_text, name, wd):
         m = re.search(r"time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI", l)
         if m:
             reversals.append(float(m.group(1)) - float(m.group(2)))
-        elif "singular matrix" in l.lower() and op_stepping_completes(lines[i + 1:i + 6]):
-            op_singular += 1
-        elif (re.search(r"(?i)\berror\b|timestep too small|aborted|singular matrix", l)
-              and "no error" not in l.lower()):
+        elif error_line(lines, i):
             bad.append(l.strip())
+        elif "singular matrix" in l.lower():
+            op_singular += 1
     if reversals and max(reversals) > REVERSAL_MAX:
         bad.append(f"d_cosim time reversal of {max(reversals) * 1e12:.0f} ps (limit "
                    f"{REVERSAL_MAX * 1e12:.0f} ps)")
@@ -156,6 +155,15 @@ def run(deck_text, name, wd):
     REVERSALS[name] = (len(reversals), max(reversals) if reversals else 0.0)
     OP_SINGULAR[name] = op_singular
     return text
+
+
+def error_line(lines, i):
+    """True when line i of an ngspice log reports an error, a too small time step, an aborted
+    analysis, or a singular matrix that no completed operating-point stepping follows."""
+    low = lines[i].lower()
+    if not re.search(r"\berror\b|timestep too small|aborted|singular matrix", low) or "no error" in low:
+        return False
+    return not ("singular matrix" in low and op_stepping_completes(lines[i + 1:i + 6]))
 
 
 def op_stepping_completes(following):

@@ -267,13 +267,7 @@ class Bench:
                                 stderr=subprocess.STDOUT).returncode
         out = log.read_text(errors="replace")
         lines = out.splitlines()
-        # eklib.run's rule: a singular matrix stands only when operating-point stepping right
-        # after it completes
-        bad = [ln for i, ln in enumerate(lines)
-               if re.search(r"(?i)\berror\b|timestep too small|aborted|singular matrix", ln)
-               and "no error" not in ln.lower()
-               and not ("singular matrix" in ln.lower()
-                        and eklib.op_stepping_completes(lines[i + 1:i + 6]))]
+        bad = [ln for i, ln in enumerate(lines) if eklib.error_line(lines, i)]
         if rc != 0 or bad:
             raise BenchError(f"ngspice run {name} failed (exit {rc}): " + "; ".join(bad[:3]) + f" (see {log})")
         ru = eklib.rusage(out)

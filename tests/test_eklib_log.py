@@ -33,3 +33,23 @@ def test_singular_in_the_transient_fails():
 
 def test_singular_at_the_end_of_the_log_fails():
     assert not eklib.op_stepping_completes([])
+
+
+# --- one rule for every bench's log: error_line
+
+
+def test_error_line_passes_a_singular_matrix_that_stepping_resolves():
+    lines = ["Warning: singular matrix:  check node x", "", "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed"]
+    assert not eklib.error_line(lines, 0)
+
+
+def test_error_line_fails_a_singular_matrix_without_stepping():
+    lines = ["Warning: singular matrix:  check node x", "doAnalyses: TRAN:  Timestep too small"]
+    assert eklib.error_line(lines, 0)
+    assert eklib.error_line(lines, 1)
+
+
+def test_error_line_reads_no_error_as_none():
+    assert not eklib.error_line(["No error found"], 0)
+    assert not eklib.error_line(["Note: Simulation executed from .control section"], 0)

@@ -51,6 +51,11 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | The supply node rang at about 500 MHz at every driver edge (start-up runs with a 1 nH supply lead). | The lead's inductance against the 100 pF on-chip decoupling, with little damping, at a step the bench did not need to resolve. | The bench supply (benches/supply.sp) is 1 ohm and 100 pF, no inductance: a power-management chip's regulator output as the specification states it. |
 | Every wake run (start-up benches, CI run of 2026-12-23) stopped with "singular matrix: check node xtop.xcore.xring.rc2_m" although ngspice went on and finished. | In sleep every node of the first-cut ring's DAC sits at 0 V, and the operating point's first Newton attempt meets a singular matrix there; ngspice's dynamic gmin stepping then converges. The bench treated the warning as a failed run wherever it stood. | The benches accept that warning only when gmin or source stepping starts on the next line and completes (counted as `wake_op_singular_warnings`); anywhere else it still fails the run (tests/test_eklib_log.py). The ring's DAC of MOS unit sources (design review R22) removes the resistor nodes. |
 | bias_start and reg_sleep failed with "Too few parameters for subcircuit type ek_drv" (CI run of 2026-12-23). | ek_drv gained the EN_AMP port (reverse gate drive in sleep) and the two decks kept the old port list. | Both decks wire EN_AMP. |
+| The 50 MHz start-up benches gave no figure at tt, ss_cold and ss_hot (sign-off run of 58f2b19 and CI of 7afe543, 2026-12-23). | The pre-run's Q/10 twin still moved at -0.18 to -0.31 of its free decay rate after 800 cycles (limit 0.1): the regulator had not finished settling the twin. | 1,600 cycles settle it at tt (slope -0.03 at Q/10, -0.0004 at Q/4; scratch runs, 700 s each). Not taken into CI: the 50 MHz benches would then run their wakes at every corner and the run would pass CI's 120 minutes (signoff/pending, prerun_50m). |
+| The loop benches gave no figure in the sign-off run of 58f2b19: tt and every 50 MHz corner stopped at their 40-minute time-out. | Each runs its two crystals as two ngspice processes, so eight of them put 16 processes on 8 cores beside the start-up benches; a corner needs 27 to 45 CPU-minutes (the disabled first-cut ring in every step). | Not fixed: CI stops them at 15 minutes (they give no figure either way) so the whole run finishes within 120 minutes; the fix is the ring's cheaper DAC and shorter records (signoff/pending, loop_bench_cost). |
+| The 10 MHz start-up benches took 53 to 55 minutes with eight side by side, against their 60-minute time-out (sign-off run of 58f2b19). | The wake's 2,000 cycles at T/100 ran at 130 to 140 steps a second with eight ngspice runs at once, against about 300 alone. | Time-out 80 minutes; in CI they took 38 to 48. |
+| After every 10 MHz landing the amplifier's bias fell to about 2 % of steady and stayed there for more than 1,000 cycles (10 MHz 40 ohm, tt: 0.013 uA against 0.571 uA from cycle 500 to 1,000, 0.074 uA at cycle 1,900; bias_settle rows -98 %). | The crystal lands at 1.08 to 1.17 of steady and the regulator, leaving HOLD at the start bias, has no floor: above the set point it turns the bias off until the crystal's own loss (a time constant of about Q/pi cycles) brings the amplitude down. | Not fixed (design review R18, signoff/pending bias_settle rows): a bias floor in ek_reg, or a landing nearer 1.0. |
+| At ff_hot the 10 MHz crystals started in 566.9 cycles (10 ohm) or not at all (40 ohm, 67.7 % of steady at the record's end). | The first-cut ring's duty at the pins is 0.22 there (lambda 2.26 against the 3.65 NINJ assumes), and it runs +0.16 to +0.24 % fast while the driver switches. | Not fixed: the second ring (both sides starved, 50 % duty) is not in the schematic (signoff/pending ring_v2). |
 
 ## Ring (ek_ring) and its benches
 

@@ -115,3 +115,30 @@ Findings, each with what follows from it:
    ring_range_plates and ring_wake_runt). The ring's frequency during the wake runs was not
    measured; their start-up figures (start-up equal to the release, the landing above 90 %)
    show no sign of either, which does not rule them out at other corners.
+
+## The wake of the present circuits, read cycle by cycle
+
+What was read: the 10 MHz 40 ohm wake at tt of CI (`bash .ci/run` on a clean clone of 7afe543,
+2026-12-23; `build/signoff/ermkick/spec/startup_10m_r40/tt/wake_record.npz`), XI, XO, EN_DRV and
+the amplifier's bias sampled over the record, and its plot `doc/startup_10m_r40.png`. Not read:
+the other crystals' records and the other corners' waveforms; the netlists were not read again in
+this pass.
+
+1. **Before the injection** (cycles 0 to 15 after the wake) the amplifier runs at its start bias,
+   1.57 uA (2.75 times the 40 ohm crystal's steady 0.571 uA), XI at 0.09 to 0.28 V and XO at
+   0.09 to 1.15 V.
+2. **During the injection** both pins swing rail to rail; XI's mean is 0.730 V and XO's 0.466 V:
+   the ring's duty of 0.34 at RINJ (XO high a third of the period) puts 0.26 V of difference
+   into the pins' means and costs the drive's fundamental (lambda 3.34 against 3.65, R33).
+3. **At the release** (cycle 214.4) XO sits at VSS for about a cycle while XI swings about 0.78 V;
+   the pins' DC converge within about 6 cycles (XI 0.331 V, XO 0.224 V at cycles 220 to 222),
+   within 28 mV by cycle 250 and 16 mV by cycle 300.
+4. **The bias after the release** stays at the start bias (1.33 to 1.45 uA) through RESTORE and
+   HOLD up to about cycle 300, then the regulator drops it to 0.013 uA (2 % of steady) by cycle
+   500 and holds it there past cycle 1,000; at cycle 1,900 it is 0.074 uA. The envelope meanwhile
+   stays at 1.05 to 1.09 of steady, decaying at the crystal's own rate. The start-up figure is not
+   affected, but the bias is far from steady for thousands of cycles (bias_settle rows), and with
+   M1 almost off XI's DC falls to about 0.2 V, under its 0.21 V peak, so XI's trough reaches 7 mV
+   below VSS at cycle 1,000. A bias floor in the regulator, or a landing nearer 1.0, is the
+   designer's next step (doc/failures.md).
+

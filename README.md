@@ -27,8 +27,10 @@ crystal cycles, for a 10 MHz or a 50 MHz crystal. The method is precisely timed 
 
 Made by one sign-off run, `signoff run signoff/ermkick.toml` on commit 58f2b19 in a clean worktree
 (2026-12-23; schematic netlists with estimated wire loads, the logic through d_cosim; every
-corner of the specification). Its circuits and benches are those of this commit; what fails
-stands in `signoff/pending` with its reason. Typical corner (tt: 1.20 V, 27 C):
+corner of the specification), and again to the last digit by the last sign-off run, CI's (`bash
+.ci/run` on a clean clone of 7afe543, 2026-12-23, SIGNOFF OPEN; its table is
+`build/signoff/ermkick/spec/table.md`). Their circuits are this commit's; what fails stands in
+`signoff/pending` with its reason. Typical corner (tt: 1.20 V, 27 C):
 
 | figure | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm | limit |
 |---|---|---|---|---|---|

@@ -64,10 +64,14 @@ Start-up in cycles / steady amplitude in Vpp, same run; "none" is a run that gav
 | tt | 65.4 / 0.406 | 214.4 / 0.396 | none: pre-run unsettled | none: pre-run unsettled |
 | ss_cold (1.14 V, -20 C) | none: pre-run unsettled | 214.6 / 0.349 | none: singular matrix in the ring's DAC | none: pre-run unsettled |
 | ss_hot (1.14 V, 85 C) | 65.4 / 0.409 | 214.4 / 0.393 | none: pre-run unsettled | none: pre-run unsettled |
-| ff_hot (1.26 V, 85 C) | 566.9 (over 300) / 0.455 | none: 67.7 % of steady at the record's end / 0.444 | none: steady run unsettled | none: 61.8 % at the end / 0.448 |
+| ff_hot (1.26 V, 85 C) | 566.9 (over 300) / 0.455 | none: 67.7 % of steady at the record's end / 0.444 | fails (no figure: steady run unsettled) | none: 61.8 % at the end / 0.448 |
 
 At ff_hot the first-cut ring drives the pins with a duty of 0.22 (lambda 2.26) and runs 0.16 to
-0.24 % fast while the driver switches. The block rows hold at every corner: ek_drv off 0.02 to
+0.24 % fast while the driver switches, so the start-up fails there for all four crystals: each
+lands under 90 % of steady at the release. For the 50 MHz 10 ohm crystal the sign-off run gives
+no figure, because its steady run never holds 1 % over 1,000 cycles.
+
+The block rows hold at every corner: ek_drv off 0.02 to
 1.92 nA into a pin (limit 3), R_out 20.2 to 26.7 ohm, duty from a 50 % RINJ 50.29 to 50.37 %,
 droop 1.4 to 1.7 %; ek_amp's servo 3.2 to 7.8 mV against 10 nA (limit 10), margin 50.3 to
 62.2 deg; RESTORE leaves XI 7.3 to 11.0 mV off its DC (block bench); the macro asleep 0.287 uW at

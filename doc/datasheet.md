@@ -31,7 +31,7 @@ in `signoff/pending`. The datasheet is rewritten with the model and the layout.
 | RANGE | in | 0: 10 MHz, 1: 50 MHz; change only while powered down |
 | NINJ[8:0] | in | injection length in ring cycles, programmed once per crystal; 0 skips the injection |
 | TRIM_WE, TRIM_IN[11:0] | in | loads the ring trim (until the trim search is built) and sets TRIM_OK |
-| READY | out | clock ready: 16 crystal cycles after the release with the amplitude above 80 % |
+| READY | out | clock ready: 16 crystal cycles into RUN with the amplitude above 80 % of its set point (AMP_OK); in the 50 MHz range much later (Wake) |
 | ASLEEP | out | powered down |
 | TRIM_OK | out | a valid trim is loaded; without it the wake skips the injection |
 
@@ -46,8 +46,20 @@ in `signoff/pending`. The datasheet is rewritten with the model and the layout.
 
 Sequence: SLEEP falls; the ring runs 16 cycles (WAKE), the driver injects NINJ ring cycles
 (INJECT, rail-to-rail antiphase on XI and XO), XI is tied to XO for 32 ring cycles (RESTORE,
-amplifier at its start bias), then RUN: the regulator takes over and READY rises 16 crystal
-cycles later once the amplitude is above 80 % of its set point.
+amplifier at its start bias), then RUN: HOLD falls, the regulator takes over, and READY rises
+once 16 crystal cycles of RUN have passed and AMP_OK shows the amplitude above 80 % of its set
+point. CLK stays low until READY.
+
+READY's latency depends on the range. In the 10 MHz range READY rises 73 to 77 crystal cycles
+after the release (142.7 and 287.7 cycles after SLEEP falls, 10 and 40 ohm; `signoff run
+signoff/ermkick.toml` on commit 58f2b19, tt, 2026-12-23). In the 50 MHz range it rises much
+later, once the regulator's reference has settled after the wake: ek_reg's set-point divider is
+off in sleep, so its reference VR and VR's capacitor restart from VSS at every wake and settle
+through the divider's megohms, and RESTORE, which ties the detector's coupling node to VR, adds
+the coupling capacitor's charge to VR. Until VR has settled the detector reads the amplitude low
+and AMP_OK stays low. The 10 MHz wake lasts four to five times longer, so there the settling is
+nearly over at the release. No sign-off run of the present circuits has reached a 50 MHz wake
+(README, "Results"), so the 50 MHz latency has no figure here.
 
 NINJ = 1.3 N_opt, N_opt = 1/(2 pi lambda p), p = C_m/(2 (C_0 + C_L)), lambda = 3.65 (the drive's
 fundamental over the steady peak voltage across the crystal): thesis "Low-Energy Clock Generation
@@ -72,6 +84,11 @@ power is not included (its flow is not built).
 - The ring's frequency moves with temperature by more than the 0.1 % that the injection tolerates
   over a 15 C change at most corners: the trim must be taken close to the wake's conditions
   (second review, case 1; `signoff/pending`).
-- After HOLD the regulator returns from its upper rail: with low-ESR crystals the amplitude
-  overshoots (14 % at 50 MHz, 10 ohm) for about 1,500 cycles before settling.
+- After a wake in the 50 MHz range the 10 ohm crystal overshoots its steady amplitude: while
+  the regulator's reference settles (Wake) the detector reads the amplitude low and the
+  amplifier stays near its start bias, well above this crystal's need. Once the reference has
+  settled the regulator turns the bias almost off, and the amplitude returns to steady only at
+  the crystal's own decay rate (an envelope time constant of Q/pi crystal cycles, about 9,500 at
+  Q 30,000). As for READY's latency, no sign-off run of the present circuits gives it a figure
+  yet.
 - Minimum sleep (DAMP) is not defined until DAMP exists.

@@ -31,6 +31,7 @@ Each failure met while designing, its cause and its fix. Scratch runs are named 
 | ek_reg: ss_cold steady amplitudes 0.307 Vpp (50 MHz, 30 ohm) and 0.331 Vpp (10 MHz, 40 ohm) with VSET = 0.100 VDD, 2 % over the window's floor (loop bench step 1, ss_cold). | The detector's peak offset shrinks in the cold, and VDD is 5 % low there. | VSET = 0.108 VDD. |
 | ek_reg: the 40 ohm (10 MHz) and 30 ohm (50 MHz) crystals had a loop gain of 2 to 3 where the 10 ohm ones had 13 to 19, and the 50 MHz amplitudes lay 9.3 % apart (loop benches, tt). | The sink's relative slope fell at the larger currents: MB left weak inversion, and MLIM in series leaves MB only nVt ln(I_limit/I) of drain voltage near the limit. The 40 ohm crystal at 10 MHz also runs with XO's trough near VSS (XI's DC is M1's V_GS, about 0.2 V), where its amplitude hardly follows the bias. | RL 6.6 MOhm (gain near 12) with CVC 0.55 pF, and the limiter's reference taken from the core's own mirror: loop gain 10 to 50, spreads 2.4 to 3.8 % at tt. |
 | ek_reg: 50 MHz, ss_cold: start bias 1.44 times the 30 ohm crystal's need (loop_50m, ss_cold). | The limiter falls to 0.70 of its tt value at ss_cold while this crystal's need falls only to 0.95. | MPSX 13.5u to 15u: 2.06 times at tt, 1.52 at ss_cold (operating point of ek_reg alone); not rerun in the loop bench. |
+| The datasheet gave READY 16 crystal cycles after the release and a 14 % overshoot for about 1,500 cycles (50 MHz, 10 ohm); in the 50 MHz range READY comes much later after a wake and the 10 ohm crystal overshoots further and for longer (wake runs of the whole macro at tt, outside the sign-off benches). | ek_reg's VSET divider is off in sleep (MPDV), so VR and CVR restart from VSS at every wake and settle through the divider's megohms; RESTORE's tie of DG to VR adds CC's charge to VR. Until VR settles the detector reads low: AMP_OK stays low and VC near the start bias; then the bias drops almost off and the crystal sheds the excess at its own rate. The 10 MHz wake is four to five times longer, so there VR has nearly settled at the release; the 50 MHz start-up benches stop in their pre-run, so no sign-off run of the present circuits reached this. | The datasheet states READY's rule, its latency by range and the overshoot in words, with no 50 MHz figure until a run of the present circuits gives one. The circuit is not changed: a VR settled by the release is the circuit's next step. |
 
 ## Benches and extractor
 

@@ -65,6 +65,7 @@ commit.
 | R33 | Drive duty at the pins (`drive_duty_xo`) and lambda from the drive's fundamental (`lambda`). | Open: the ring's output duty is still the first cut's, 0.337 at tt (0.219 at ff_hot), so lambda is 3.25 to 3.34 at tt and 2.26 at ff_hot against the 3.65 that NINJ assumes. ek_drv alone keeps a 50 % RINJ at 50.2 to 50.3 % (row `drv_duty_pct`). A ring starved on both sides, 50 % by construction, is designed but not in this cut (doc/failures.md, ring item 16). | startup_10m_*; drv |
 | R35 | ek_sq's glitch-free gate holds CLK low until READY (rows `clk_before_ready_*`). | Met wherever a wake ran: 0 CLK pulses before READY at every 10 MHz corner. | startup_10m_* |
 | R36 | AMP_OK with hysteresis (80 % up, 76 % down taps). | READY 142.7 cycles (10 ohm) and 287.7 cycles (40 ohm) after the wake at tt, 73 to 77 cycles after the release; the chattering is not read separately. | startup_10m_* at tt |
+| R36, 50 MHz | ek_reg read: VSET's divider is off in sleep; VR restarts from VSS each wake. | Open: READY late, 10 ohm overshoot; the datasheet states both. No figure (pre-run). | `netlist/ek_reg.spice` read |
 
 ## Review by reading: netlists and waveforms around the wake and the release
 

@@ -71,17 +71,16 @@ At ff_hot the first-cut ring drives the pins with a duty of 0.22 (lambda 2.26) a
 lands under 90 % of steady at the release. For the 50 MHz 10 ohm crystal the sign-off run gives
 no figure, because its steady run never holds 1 % over 1,000 cycles.
 
-The block rows hold at every corner: ek_drv off 0.02 to
-1.92 nA into a pin (limit 3), R_out 20.2 to 26.7 ohm, duty from a 50 % RINJ 50.29 to 50.37 %,
-droop 1.4 to 1.7 %; ek_amp's servo 3.2 to 7.8 mV against 10 nA (limit 10), margin 50.3 to
-62.2 deg; RESTORE leaves XI 7.3 to 11.0 mV off its DC (block bench); the macro asleep 0.287 uW at
-tt (limit 0.5) and at most 1.31 uW (ff_hot, limit 5); the reference starts from a VDD ramp (ratio
-1.00 at every corner); regulated amplitude over ten mismatch draws sigma/mean 1.41 % (limit
-1.67 %); trim coverage 0.022 to 0.036 % (10 MHz, 40 runs) and 39 of 40 runs at 50 MHz; crystal
-ring-down Q error 0.068 %; the logic's bench 0 failures. The ring's drift (-466 to +588 ppm/C),
-its change at a wake after 15 C or 30 mV (-0.25 to +0.81 %) and the 50 MHz supply figure at
-ss_cold miss their rows; the loop benches give no figure (stopped at 15 minutes); the model and
-the logic's flow are not built.
+The block rows hold at every corner: ek_drv off 0.02 to 1.92 nA into a pin (limit 3), R_out 20.2 to
+26.7 ohm, duty from a 50 % RINJ 50.29 to 50.37 %, droop 1.4 to 1.7 %; ek_amp's servo 3.2 to 7.8 mV
+against 10 nA (limit 10), margin 50.3 to 62.2 deg; RESTORE leaves XI 7.3 to 11.0 mV off its DC
+(block bench); the macro asleep 0.287 uW at tt (limit 0.5) and at most 1.31 uW (ff_hot, limit 5);
+the reference starts from a VDD ramp (ratio 1.00 at every corner); regulated amplitude over ten
+mismatch draws sigma/mean 1.41 % (limit 1.67 %); trim coverage 0.022 to 0.036 % (10 MHz, 40 runs)
+and 39 of 40 runs at 50 MHz; crystal ring-down Q error 0.068 %; the logic's bench 0 failures. The
+ring's drift (-466 to +588 ppm/C), its change at a wake after 15 C or 30 mV (-0.25 to +0.81 %) and
+the 50 MHz supply figure at ss_cold miss their rows; the loop benches give no figure (stopped at
+15 minutes); the model and the logic's flow are not built.
 
 ### Sign-off run time
 

@@ -53,13 +53,11 @@ point. CLK stays low until READY.
 READY's latency depends on the range. In the 10 MHz range READY rises 73 to 77 crystal cycles
 after the release (142.7 and 287.7 cycles after SLEEP falls, 10 and 40 ohm; `signoff run
 signoff/ermkick.toml` on commit 58f2b19, tt, 2026-12-23). In the 50 MHz range it rises much
-later, once the regulator's reference has settled after the wake: ek_reg's set-point divider is
-off in sleep, so its reference VR and VR's capacitor restart from VSS at every wake and settle
-through the divider's megohms, and RESTORE, which ties the detector's coupling node to VR, adds
-the coupling capacitor's charge to VR. Until VR has settled the detector reads the amplitude low
-and AMP_OK stays low. The 10 MHz wake lasts four to five times longer, so there the settling is
-nearly over at the release. No sign-off run of the present circuits has reached a 50 MHz wake
-(README, "Results"), so the 50 MHz latency has no figure here.
+later: the regulator's reference VR is off in sleep and settles only after the wake, and until
+it has, the detector reads the amplitude low and AMP_OK stays low. The 10 MHz wake (16 + NINJ +
+32 ring cycles) lasts four to five times longer in time, so there VR has nearly settled by the
+release. No sign-off run of the present circuits has reached a 50 MHz wake (README, "Results"),
+so the 50 MHz latency has no figure here.
 
 NINJ = 1.3 N_opt, N_opt = 1/(2 pi lambda p), p = C_m/(2 (C_0 + C_L)), lambda = 3.65 (the drive's
 fundamental over the steady peak voltage across the crystal): thesis "Low-Energy Clock Generation
@@ -84,11 +82,9 @@ power is not included (its flow is not built).
 - The ring's frequency moves with temperature by more than the 0.1 % that the injection tolerates
   over a 15 C change at most corners: the trim must be taken close to the wake's conditions
   (second review, case 1; `signoff/pending`).
-- After a wake in the 50 MHz range the 10 ohm crystal overshoots its steady amplitude: while
-  the regulator's reference settles (Wake) the detector reads the amplitude low and the
-  amplifier stays near its start bias, well above this crystal's need. Once the reference has
-  settled the regulator turns the bias almost off, and the amplitude returns to steady only at
-  the crystal's own decay rate (an envelope time constant of Q/pi crystal cycles, about 9,500 at
-  Q 30,000). As for READY's latency, no sign-off run of the present circuits gives it a figure
-  yet.
+- After a wake in the 50 MHz range the 10 ohm crystal overshoots its steady amplitude: until VR
+  has settled (Wake) the amplifier stays near its start bias, well above this crystal's need;
+  then the regulator turns the bias almost off, and the amplitude returns to steady only at the
+  crystal's own decay rate (envelope time constant Q/pi crystal cycles, about 9,500 at Q 30,000,
+  computed). No sign-off run of the present circuits gives the overshoot a figure yet.
 - Minimum sleep (DAMP) is not defined until DAMP exists.

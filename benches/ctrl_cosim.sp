@@ -1,8 +1,7 @@
 ek_ctrl through d_cosim: EN_DRV high for exactly NINJ ring cycles (smoke test of the wrapper)
-* Run after 'make rtl', from any folder: ngspice -b benches/ctrl_cosim.sp (or 'make rtl-cosim').
-* It needs no .spiceinit of its own (ngspice's spinit loads the XSPICE code models); the project's
-* .spiceinit, where there is one, does no harm. It includes the wrapper with $ROOT replaced
-* (build/rtl/ek_ctrl.spice); signoff, which replaces $ROOT itself, finds the same file.
+* Run after 'make rtl', from build/rtl: 'make rtl-cosim' (cd build/rtl; ngspice -b ROOT/benches/ctrl_cosim.sp).
+* It needs no .spiceinit of its own (ngspice's spinit loads the XSPICE code models). It includes
+* build/rtl/ek_ctrl.spice, the wrapper naming the compiled logic ek_ctrl.vvp in the run's folder.
 *
 * Stimulus: reset until 0.1 us, trim 0x840 loaded at 0.2 us (TRIM_OK), SLEEP low at 1 us (wake),
 * AMP_OK high at 29 us, SLEEP high at 31 us (power down). NINJ = 229 (10 MHz, 40 ohm crystal).

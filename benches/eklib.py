@@ -93,17 +93,26 @@ def cells(wd, names=LEAVES):
     return p
 
 
+# The wrapper's name for the compiled logic; a run links the file into its folder and names it
+# there by its bare name, because ngspice lowers the case of a sim_args path.
+VVP_TOKEN = "$ROOT/build/rtl/ek_ctrl.vvp"
+
+
 def ctrl_wrapper(wd):
-    """The logic's d_cosim wrapper with $ROOT replaced (ngspice lowers the case of the path)."""
+    """The logic's d_cosim wrapper for ngspice runs in wd (their working folder): the compiled logic
+    is linked into wd as ek_ctrl.vvp, so the project may lie under a path of any case."""
     vvp = ROOT / "build" / "rtl" / "ek_ctrl.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing (make rtl)")
-    root = str(ROOT)
-    if root != root.lower():
-        raise BenchError(f"d_cosim needs a lower-case project path; {root} is not")
-    text = (ROOT / "netlist" / "ek_ctrl.spice").read_text().replace("$ROOT", root)
+    text = (ROOT / "netlist" / "ek_ctrl.spice").read_text()
+    if VVP_TOKEN not in text:
+        raise BenchError(f"netlist/ek_ctrl.spice does not name {VVP_TOKEN}")
+    link = wd / "ek_ctrl.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
     p = wd / "ek_ctrl_cosim.spice"
-    p.write_text(text)
+    p.write_text(text.replace(VVP_TOKEN, link.name))
     return p
 
 

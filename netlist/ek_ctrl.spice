@@ -1,12 +1,13 @@
 * ek_ctrl: the logic of ermkick in ngspice, through XSPICE d_cosim running Icarus Verilog.
 *
 * The logic is the SystemVerilog module ek_ctrl (rtl/ek_ctrl.sv), compiled by 'make rtl' into
-* $ROOT/build/rtl/ek_ctrl.vvp. $ROOT is a token for the project's root, not an ngspice variable:
-* - signoff replaces $ROOT in a deck and in every file the deck includes, and links the compiled
-*   file into the run folder (ngspice lowers the case of a path in sim_args);
-* - a bench script that runs ngspice itself replaces $ROOT by the project's absolute root (a path
-*   all in lower case, for the same reason), or includes build/rtl/ek_ctrl.spice in place of this
-*   file: 'make rtl' writes it from this file with $ROOT replaced, for decks run by hand.
+* $ROOT/build/rtl/ek_ctrl.vvp. That name is a token, not an ngspice variable: ngspice lowers the
+* case of a path in sim_args, so every run names the file by its bare name, ek_ctrl.vvp, in its
+* working folder:
+* - a bench script (eklib.ctrl_wrapper) links the compiled file into its run folder and writes
+*   this wrapper there with the token replaced;
+* - decks run by hand include build/rtl/ek_ctrl.spice, which 'make rtl' writes from this file
+*   with the token replaced, and run from build/rtl.
 * Without the replacement Icarus finds no file: d_cosim then warns "mismatched XSPICE/co-simulator
 * input counts: 28/0" and every output stays low.
 *

@@ -157,6 +157,7 @@ From the ring's design notes (doc/notes/ek_ring.md, which keeps the runs behind 
 | Bench: "went to ASLEEP on a dropped request" at a wake from OFF. | ASLEEP = woken_l AND down_q: a down_q left at 1 from an earlier sleep fell as woken_l rose, a zero-width ASLEEP pulse (a real hazard in gates). | down_q is also reset while OFF (reset = SLEEP AND woken_l), so it is 0 whenever woken_l rises; RSTN reaches it only through woken_l, after woken_l fell, so awake cannot pulse either. A glitch monitor now runs in every case. |
 | Wrapper: "Arrays of arrays not allowed" with the caller's node `in[3]`. | ngspice puts the caller's node names into the subcircuit's XSPICE lines; a bracketed name reads as a vector inside a vector. | Every port meets the bridges through a 1 ohm resistor on a node of its own; no port node is on an XSPICE line. |
 | d_cosim loaded nothing: "mismatched XSPICE/co-simulator input counts: 28/0", all outputs low, no error. | ngspice lowers the case of the sim_args path (and does not expand environment variables there, only in `.include`). | The wrapper names `$ROOT/build/rtl/ek_ctrl.vvp`; signoff replaces $ROOT and links the file; `make rtl` writes build/rtl/ek_ctrl.spice with the root in it (warns if the root has upper case); the smoke test fails on it (ninj_seen = 0, exit 1). |
+| CI on a clean clone under a path with upper case (`mktemp -d`, 2026-12-24) stopped in `make rtl-cosim`: "Unable to open input file", ninj_seen 0; the start-up benches refused such a path too (eklib.ctrl_wrapper). | Both wrappers named the compiled logic by its absolute path, and ngspice lowers the case of a sim_args path. | Every run names it ek_ctrl.vvp in its working folder: the benches link it into their run folders, and `make rtl-cosim` runs from build/rtl. Under a mixed-case copy of the tree the smoke test and a run through eklib.ctrl_wrapper give ninj_seen 229, failures 0. |
 | Smoke test reported a cut pulse (0.053 of a pulse) that was not there. | The area of the thresholded product `(v > VDD/2) * (v > VDD/2)`, a step function sampled at time points, is off by up to half a step per edge. | The area of the product of the piecewise-linear waveforms themselves, exact under trapezoidal integration. |
 
 ## Extractor and crystal ring-down bench

@@ -27,9 +27,9 @@ crystal cycles, for a 10 MHz or a 50 MHz crystal. The method is precisely timed 
 
 Made by one sign-off run, `signoff run signoff/ermkick.toml` on commit 58f2b19 in a clean worktree
 (2026-12-23; schematic netlists with estimated wire loads, the logic through d_cosim; every
-corner of the specification), and again to the last digit by the last sign-off run, CI's (`bash
-.ci/run` on a clean clone of 7afe543, 2026-12-23, SIGNOFF OPEN; its table is
-`build/signoff/ermkick/spec/table.md`). Their circuits are this commit's; what fails stands in
+corner of the specification), and again to the last digit by CI's sign-off runs (`bash .ci/run`
+on clean clones of 7afe543, 2026-12-23, and of a508427, 2026-12-24, both SIGNOFF OPEN; CI's table
+is `build/signoff/ermkick/spec/table.md`). Their circuits are this commit's; what fails stands in
 `signoff/pending` with its reason. Typical corner (tt: 1.20 V, 27 C):
 
 | figure | 10 MHz, 10 ohm | 10 MHz, 40 ohm | 50 MHz, 10 ohm | 50 MHz, 30 ohm | limit |
@@ -102,6 +102,11 @@ ngspice's own count with eight runs side by side.
 | restore, reg_match, ring_10m, ring_50m, servo, drv | 4 to 10 each | 4 to 10 each | |
 | the other benches | | under 1 each | |
 | total (user time) | | 528 | |
+
+CI on a clean clone of a508427 under a path with upper case (2026-12-24, 8 cores) took
+91.5 minutes: 32 of 76 spec items passed, as before, and the figures under "Results" are the same;
+its run folders' times sum to 194 minutes for startup_10m_r40 and 148 for startup_10m_r10 (wall
+time of each run, nine ngspice processes side by side; user time was not measured).
 
 The aim is 240 CPU-minutes (signoff/pending, ci_time): the 10 MHz start-up benches alone take 38
 to 48 minutes a run, most of it in the 2,000-cycle wake at T/100 with the disabled first-cut
